@@ -1,0 +1,134 @@
+# lisca_notbuf_x1 layout, drawn point-symmetric about the slice centre
+#
+# Mirror symmetry about y = 3.78 can't be drawn: A, A_N, Y and Y_N are each
+# needed on both sides of the centre line, and a shape that crosses the line
+# is its own mirror image.  A 180 degree turn maps Y to Y_N and A to A_N just
+# as well, so we draw the Y half and turn it.  The data pins sit on x = W/2,
+# where the turn and the mirror agree.
+
+source [file join [file dirname [info script]] .. .. tech lisca_draw.tcl]
+namespace import lisca::draw::*
+
+set cell   lisca_notbuf_x1
+set width  4.32
+set c      [expr {$width / 2.0}]
+set outdir [expr {[info exists ::env(LISCA_BUILD)] ? $::env(LISCA_BUILD) : "build"}]
+
+set wn 0.50
+set wp 0.50
+
+# NMOS strip of the Y half: PC N3 Y N5 GND N1 Y N7a Y_N
+set strip_y0 1.20
+set strip_y1 [expr {$strip_y0 + $wn}]
+set strip_yc [expr {($strip_y0 + $strip_y1) / 2.0}]
+set x_pc  [expr {$c - 0.645}]
+set x_n3  [expr {$c - 0.255}]
+set x_y1  $c
+set x_n5  [expr {$c + 0.255}]
+set x_gnd [expr {$c + 0.51}]
+set x_n1  [expr {$c + 0.90}]
+set x_y2  [expr {$c + 1.155}]
+set x_n7  [expr {$c + 1.55}]
+set x_yn  [expr {$c + 1.805}]
+
+# P1 above the strip, on the N1 gate line
+set p1_y0 2.95
+set p1_y1 [expr {$p1_y0 + $wp}]
+set p1_yc [expr {($p1_y0 + $p1_y1) / 2.0}]
+set nwell_y0 2.30
+
+set y_low   0.80
+set y_via   2.30
+set y_bus   2.72
+set y_stub0 2.155
+
+start $cell $width
+
+# rails, wells and taps
+rect metal1 0 -0.22 $width 0.22
+rect metal1 0 [expr {$lisca::height - 0.22}] $width [expr {$lisca::height + 0.22}]
+rect metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}]
+rect nwell 0 $nwell_y0 $width [expr {$lisca::height - $nwell_y0}]
+
+pair psubdiff 0.30 0.25 1.00 0.55
+foreach x {0.45 0.85} { cut psubdiffcont $x 0.40 }
+pair metal1 0.37 0.22 0.93 0.48
+pair nsubdiff 0.24 3.63 0.66 3.93
+cut nsubdiffcont 0.45 3.78 x
+
+# NMOS strip
+pair ndiff [expr {$x_pc - 0.15}] $strip_y0 [expr {$x_yn + 0.15}] $strip_y1
+foreach x [list $x_pc $x_y1 $x_gnd $x_y2 $x_yn] { cut ndiffc $x $strip_yc }
+foreach x [list $x_n3 $x_n5 $x_n1 $x_n7] {
+    pair nmos [expr {$x - 0.065}] $strip_y0 [expr {$x + 0.065}] $strip_y1
+}
+
+# P1
+pair pdiff [expr {$x_n1 - 0.405}] $p1_y0 [expr {$x_n1 + 0.405}] $p1_y1
+pair pmos [expr {$x_n1 - 0.065}] $p1_y0 [expr {$x_n1 + 0.065}] $p1_y1
+foreach x [list [expr {$x_n1 - 0.255}] [expr {$x_n1 + 0.255}]] { cut pdiffc $x $p1_yc }
+
+# gate lines: L3 (A), L1 (Y_N) crossing to the far half, N7a (CS)
+set top [expr {$lisca::height - $y_bus}]
+pair poly [expr {$x_n3 - 0.065}] [expr {$y_low - 0.15}] [expr {$x_n3 + 0.065}] [expr {$lisca::height - $strip_y0 + 0.18}]
+pair poly [expr {$x_n1 - 0.065}] [expr {$y_low - 0.15}] [expr {$x_n1 + 0.065}] [expr {$top + 0.15}]
+pair poly [expr {$x_n7 - 0.065}] [expr {$strip_y0 - 0.18}] [expr {$x_n7 + 0.065}] 2.07
+poly_contact $x_n3 $y_low x
+poly_contact $x_n1 $y_low x
+poly_contact $x_n7 1.92
+poly_contact $x_n1 $top x
+
+# A: pin stub, via and link to L3
+via1 $c $y_low
+pair metal1 $x_n3 [expr {$y_low - 0.08}] $c [expr {$y_low + 0.08}]
+
+# GND tie from the strip
+pair metal1 [expr {$x_gnd - 0.08}] 0 [expr {$x_gnd + 0.08}] $strip_yc
+
+# Y_N link below the strip
+pair metal1 $x_n1 [expr {$y_low - 0.08}] [expr {$x_yn + 0.08}] [expr {$y_low + 0.08}]
+pair metal1 [expr {$x_yn - 0.08}] $y_low [expr {$x_yn + 0.08}] $strip_yc
+
+# Y: pin via, bus to L2's contact and up to P1's drain
+via1 $c $strip_yc
+pair metal1 [expr {$c - 0.08}] $strip_yc [expr {$c + 0.08}] [expr {$y_bus + 0.08}]
+pair metal1 [expr {$width - $x_n1 - 0.08}] [expr {$y_bus - 0.08}] [expr {$x_y2 + 0.08}] [expr {$y_bus + 0.08}]
+pair metal1 [expr {$x_y2 - 0.08}] $strip_yc [expr {$x_y2 + 0.08}] $p1_yc
+
+# PC: strip and P1 source to the two stubs
+pair metal1 [expr {$x_pc - 0.08}] $strip_yc [expr {$x_pc + 0.08}] $y_via
+via1 $x_pc $y_via
+via1 [expr {$x_n1 - 0.255}] $p1_yc 0.36 0.29
+
+# CS to its stub
+pair metal1 [expr {$x_n7 - 0.08}] 1.92 [expr {$x_n7 + 0.08}] $y_via
+via1 $x_n7 $y_via
+
+# stubs across the clock band
+set stub_y1 [expr {$lisca::height - $y_stub0}]
+foreach x [list $x_pc [expr {$width - $x_pc}] $x_n7 [expr {$width - $x_n7}]] {
+    rect metal2 [expr {$x - 0.11}] $y_stub0 [expr {$x + 0.11}] $stub_y1
+}
+
+# data pins
+set a_pin  {0.30 0.95}
+set y_pin  {1.165 1.895}
+pair metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]
+pair metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]
+
+# ports
+set h $lisca::height
+pin A   metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1] 1 input signal
+pin A_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]] 2 input signal
+pin Y   metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1] 3 output signal
+pin Y_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]] 4 output signal
+pin PC  metal2 [expr {$x_pc - 0.11}] $y_stub0 [expr {$x_pc + 0.11}] $stub_y1 5 input signal
+pin PC  metal2 [expr {$width - $x_pc - 0.11}] $y_stub0 [expr {$width - $x_pc + 0.11}] $stub_y1 5 input signal
+pin CS  metal2 [expr {$x_n7 - 0.11}] $y_stub0 [expr {$x_n7 + 0.11}] $stub_y1 6 input signal
+pin CS  metal2 [expr {$width - $x_n7 - 0.11}] $y_stub0 [expr {$width - $x_n7 + 0.11}] $stub_y1 6 input signal
+pin VNW metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}] 7 inout power
+pin GND metal1 0 -0.22 $width 0.22 8 inout ground
+pin GND metal1 0 [expr {$h - 0.22}] $width [expr {$h + 0.22}] 8 inout ground
+
+finish $cell $outdir
+quit -noprompt
