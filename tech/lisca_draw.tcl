@@ -85,7 +85,7 @@ proc lisca::draw::finish {cell outdir} {
     magic property FIXED_BBOX "0 0 $width $::lisca::height"
     foreach sub {mag gds lef} { file mkdir [file join $outdir $sub] }
     magic gds write [file join $outdir gds $cell.gds]
-    magic lef write [file join $outdir lef $cell.lef]
+    magic lef write [file join $outdir lef $cell.lef] -pinonly
 
     # save takes a bare name, or the cell is renamed after the path
     set here [pwd]
