@@ -41,6 +41,7 @@ set y_low   0.80
 set y_via   2.30
 set y_bus   2.72
 set y_stub0 2.155
+set x_pc_stub 1.05
 
 start $cell $width
 
@@ -95,10 +96,12 @@ pair metal1 [expr {$c - 0.08}] $strip_yc [expr {$c + 0.08}] [expr {$y_bus + 0.08
 pair metal1 [expr {$width - $x_n1 - 0.08}] [expr {$y_bus - 0.08}] [expr {$x_y2 + 0.08}] [expr {$y_bus + 0.08}]
 pair metal1 [expr {$x_y2 - 0.08}] $strip_yc [expr {$x_y2 + 0.08}] $p1_yc
 
-# PC: strip and P1 source to the two stubs
-pair metal1 [expr {$x_pc - 0.08}] $strip_yc [expr {$x_pc + 0.08}] $y_via
-via1 $x_pc $y_via
-via1 [expr {$x_n1 - 0.255}] $p1_yc 0.36 0.29
+# PC: strip and P1 source to one stub, its turned copy serves the far half
+pair metal1 [expr {$x_pc - 0.08}] $strip_yc [expr {$x_pc + 0.08}] [expr {$y_via + 0.08}]
+pair metal1 $x_pc_stub [expr {$y_via - 0.08}] $x_pc [expr {$y_via + 0.08}]
+via1 $x_pc_stub $y_via
+pair metal1 $x_pc_stub [expr {$p1_yc - 0.08}] [expr {$x_n1 - 0.255}] [expr {$p1_yc + 0.08}]
+via1 $x_pc_stub $p1_yc
 
 # CS to its stub
 pair metal1 [expr {$x_n7 - 0.08}] 1.92 [expr {$x_n7 + 0.08}] $y_via
@@ -106,13 +109,33 @@ via1 $x_n7 $y_via
 
 # stubs across the clock band
 set stub_y1 [expr {$lisca::height - $y_stub0}]
-foreach x [list $x_pc [expr {$width - $x_pc}] $x_n7 [expr {$width - $x_n7}]] {
+foreach x [list $x_pc_stub [expr {$width - $x_pc_stub}] $x_n7 [expr {$width - $x_n7}]] {
     rect metal2 [expr {$x - 0.11}] $y_stub0 [expr {$x + 0.11}] $stub_y1
 }
 
+# GND shield under the clock band, cut by the stubs into edge pieces and a
+# centre piece, each strapped to a GND rail outside the band
+set notch     [expr {0.11 + $lisca::shield_notch}]
+set edge_x1   [expr {$width - $x_n7 - $notch}]
+set centre_x0 [expr {$x_pc_stub + $notch}]
+set centre_x1 [expr {$width - $x_pc_stub - $notch}]
+set band_y0   $lisca::shield_bottom
+set band_y1   $lisca::shield_top
+pair metal2 0 $band_y0 $edge_x1 $band_y1
+rect metal2 $centre_x0 $band_y0 $centre_x1 $band_y1
+
+set strap_x1 [expr {$c - 0.12 - $lisca::m2_space}]
+set strap_x0 [expr {$strap_x1 - 0.35}]
+pair metal2 0 0 $edge_x1 $band_y0
+pair metal2 $strap_x0 0 $strap_x1 $band_y0
+pair metal1 0 0 0.93 0.36
+pair metal1 $strap_x0 0 $strap_x1 0.36
+via1 [expr {$edge_x1 / 2.0}] 0.20
+via1 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.20
+
 # data pins
 set a_pin  {0.30 0.95}
-set y_pin  {1.165 1.895}
+set y_pin  {1.165 1.885}
 pair metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]
 pair metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]
 
@@ -122,8 +145,8 @@ pin A   metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $
 pin A_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]] 2 input signal
 pin Y   metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1] 3 output signal
 pin Y_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]] 4 output signal
-pin PC  metal2 [expr {$x_pc - 0.11}] $y_stub0 [expr {$x_pc + 0.11}] $stub_y1 5 input signal
-pin PC  metal2 [expr {$width - $x_pc - 0.11}] $y_stub0 [expr {$width - $x_pc + 0.11}] $stub_y1 5 input signal
+pin PC  metal2 [expr {$x_pc_stub - 0.11}] $y_stub0 [expr {$x_pc_stub + 0.11}] $stub_y1 5 input signal
+pin PC  metal2 [expr {$width - $x_pc_stub - 0.11}] $y_stub0 [expr {$width - $x_pc_stub + 0.11}] $stub_y1 5 input signal
 pin CS  metal2 [expr {$x_n7 - 0.11}] $y_stub0 [expr {$x_n7 + 0.11}] $stub_y1 6 input signal
 pin CS  metal2 [expr {$width - $x_n7 - 0.11}] $y_stub0 [expr {$width - $x_n7 + 0.11}] $stub_y1 6 input signal
 pin VNW metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}] 7 inout power
