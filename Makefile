@@ -47,7 +47,13 @@ signoff: cells
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: cells unit pending signoff
+# the unit tests and the sign-off run both go ahead, and either fails the target
+test: cells
+	@status=0; \
+	$(TCLSH) tests/all.tcl || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

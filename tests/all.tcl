@@ -67,4 +67,5 @@ puts "Test files: [llength $files], failed: [llength $failed_files]"
 foreach entry $failed_files {
     puts "  $entry"
 }
+puts "[dict get $totals Passed] passed, [dict get $totals Failed] failed"
 exit [expr {[llength $failed_files] > 0}]
