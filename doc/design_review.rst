@@ -1,0 +1,201 @@
+Design review
+=============
+
+Before any layout, the Lisca architecture went through a design review
+against its requirements, looking for faults in ordinary operation, for
+behaviour at limits, errors and mode changes, and for overruns of the
+budgets. Each case was worked through with ngspice runs on ideal schematics
+(kit lv models at both corners, 10 fF a rail), not on extracted layout.
+Findings R1 to R9 were fixed in the architecture, and no requirement or limit
+was eased. D1 was found later, while drawing ``lisca_notbuf_x1``.
+
+The last column says what covers each finding at this stage, that is, which
+test or sign-off run would fail if the fault came back. Where nothing covers
+a finding yet, it names the part of the work that brings the cover. The table
+records coverage, not results.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The full two-level tree in ``lisca_andnand_x1`` fails the NED limit at
+       the slow corner and 1 MHz, because the charged internal node of the
+       idle branch and the number of off devices with the full rail across
+       them both move with B, so hold and recovery leakage depends on the
+       data.
+     - high
+     - The AND/NAND network is chosen by a schematic study at the slow corner
+       and 1 MHz before any two-input layout, keeping charged nodes and
+       full-voltage off devices equal on both sides in every input state. The
+       chosen network must reach a schematic NED of 0.3% or less. The swap
+       fault's NED entry is added only once ``andnand_x1_ned`` passes on a
+       clean copy.
+     - Not covered yet. Comes with the AND/NAND network study and the
+       two-input cells.
+   * - R2
+     - The energy cross-check compared the whole-cycle integral of an RC
+       fixture with the closed-form loss of one ramp, which differ by exactly
+       a factor of 2, so a script tuned to match would halve every Eav and
+       pass the Eav rows falsely.
+     - high
+     - Compare the whole cycle (ramp up, hold of at least 5 RC, ramp down)
+       with twice the one-ramp loss,
+       2 (RC/T) C V² (1 - (RC/T)(1 - exp(-T/RC))), at RC/T = 0.04 and 0.5.
+     - Not covered yet. Comes with the energy benches.
+   * - R3
+     - The mirror-paired clock tracks carry eight different nets, so in place
+       Y's wiring lies under PC1 to PC4 and Y_N's under CS1 to CS4. The
+       unequal coupling can push a cell past the NED limit, while its own
+       bench, which has no Metal3, sees nothing.
+     - high
+     - A Metal2 plate on GND under the whole clock band, notched only for the
+       PC and CS stubs, with Y and Y_N on Metal1 and below inside the band.
+       The balance report is also taken on each slice inside the block, and
+       the block's own NED row judges the cells in place.
+     - Not covered by a test yet. The shield is part of the slice template
+       (``tech/lisca_template.tcl``) and is drawn in ``lisca_notbuf_x1``; the
+       end-cap carries no Y or Y_N and has none. The balance report and
+       ``keyxor8_ned`` come with later steps.
+   * - R4
+     - The function test sampled outputs in the middle of a ramp, where a
+       correct rail is still close to VDD/2, so ``keyxor8_function`` could
+       fail on a correct block.
+     - high
+     - Compare only where no PC ramps: the last 5% of evaluate, mid-hold, the
+       first 5% of recover and mid-idle, expecting value, value, value and
+       null.
+     - Not covered yet. Comes with the key-XOR block.
+   * - R5
+     - The rows implied more ngspice time in one sign-off run than the CI
+       budget of 60 minutes of wall time on 2 cores allows, before DRC, LVS
+       and OpenROAD.
+     - high
+     - Converged tolerances that allow a maximum step of 1/250 of the period,
+       a light fmax deck with 8 bisection steps, characterisation once inside
+       signoff's spec check, and a budget of 35 core-minutes of ngspice.
+     - Measured at each landing.
+   * - R6
+     - A symmetric RC fixture draws the same energy every cycle, so as a NED
+       floor it reads zero and cannot see the cell's own integration error.
+       With the default chgtol (1e-14 C, about a rail's whole charge) that
+       error depends on the data.
+     - medium
+     - chgtol = 1e-20, abstol = 1e-15, vntol = 1e-9 and reltol = 1e-6. Every
+       energy run is repeated at a quarter of its step, the larger NED is
+       printed with the difference as ``ned_step_pct``, and no floor is
+       substituted.
+     - Not covered yet. Comes with the energy benches.
+   * - R7
+     - With A_N, B_N and Y_N pins at the mirror positions of A, B and Y, a
+       mirror-symmetric gate needs f(not A, not B) = not f(A, B), which
+       neither AND nor XOR satisfies.
+     - medium
+     - The two-input gates draw their upper and lower leaf paths as identical
+       copies, with PC and GND reaching both trees alike. A balance report
+       gives C(Y, X) - C(Y_N, X) for X in PC, GND, CS, A, A_N, B and B_N.
+     - Not covered yet. Comes with the two-input cells.
+   * - D1
+     - Exact mirror symmetry about y = 3.78 is impossible for NOT/BUF, because
+       A, A_N, Y and Y_N must each cross the centre line (see below).
+     - high
+     - ``lisca_notbuf_x1`` is drawn point-symmetric, turned 180 degrees about
+       the slice centre (x = W/2, y = 3.78), with its data pins on x = W/2.
+     - The balance report (later step, not covered yet) and LVS.
+   * - R8
+     - A null or both-high pair through evaluate leaves both rails of a
+       NOT/BUF just above VDD/2. The next stage then conducts PC to GND,
+       draws many times its normal energy and settles at random.
+     - medium
+     - One register drives each pair from Q and Q_N and changes only in
+       PC1's idle quarter. The Verilog model gives X for a null or both-high
+       pair during evaluate. D and K are valid a quarter before PC1's first
+       evaluate.
+     - Partly. The NOT/BUF Verilog model gives X for a null or both-high pair
+       during evaluate, tested by ``tests/notbuf_model.test``. The register
+       drive comes with the routed block and is not covered yet.
+   * - R9
+     - ``legal = "A ^ A_N"`` made the null spacer illegal, yet the four-phase
+       vectors pass through it in every hold, recover and idle quarter.
+     - medium
+     - ``legal = "!(A & A_N) & !(B & B_N)"``, so null is legal and both high
+       is not.
+     - The ``logic`` check of ``signoff run signoff/lisca.toml``, which
+       drives ``lisca_notbuf_x1`` through its four-phase vectors with the
+       new ``legal``.
+
+D1: NOT/BUF cannot be a mirror image
+------------------------------------
+
+The mirror about y = 3.78 maps A to A_N and Y to Y_N, but each of those nets
+is needed in both halves of the cell. N5 sits in the Y half and takes A_N,
+while P2 and N2 sit in the Y_N half and take Y. So each net has to cross the
+centre line. A shape that crosses the centre line overlaps its own mirror
+image and would have to carry both nets.
+
+The cell is therefore drawn point-symmetric, turned 180 degrees about the
+slice centre (x = W/2, y = 3.78, with W the slice width). The turn also maps Y
+to Y_N and A to A_N, and it leaves PC, CS, GND and VNW on themselves, so every
+C(Y, X) equals C(Y_N, X) for those nets. The data pins sit on the vertical
+centre line x = W/2, where the turn and the mirror agree, so the template's
+pin rule (the complement at the mirror position) still holds. N7 keeps one
+finger in each p-region, and the turn maps the two fingers onto each other.
+
+The turn has a price at the clock pins. A stub at x is turned to W - x, so
+PC and CS each come as two stubs, one serving each half, and the two are
+joined only by the level above. The assembler must therefore drop a Via2 on
+both PC stubs and on both CS stubs, not on one of each. The stubs also cut
+the GND shield into a centre piece and two edge pieces, each strapped to a
+GND rail in a data band.
+
+D1 replaces the part of R7's fix that kept NOT/BUF exactly mirror-symmetric.
+
+Second review
+-------------
+
+A second review of the architecture raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - Case
+     - Failing case
+     - Status
+   * - 1
+     - The routed wiring of a rail pair is not matched. OpenROAD routes the
+       two rails of a pair on their own (for example Q and Q_N to the capture
+       registers), so their capacitances can differ and unbalance the stage
+       that drives them.
+     - Not built yet. The rule (matched pairs with matched neighbours, and
+       the block's energy bench on the routed netlist) is in the
+       specification, with the rows ``keyxor8_routed_ned`` and
+       ``keyxor8_routed_nsd``, both listed in ``signoff/pending``.
+   * - 2
+     - A two-input cell can load the two rails of an input pair unequally (A
+       against A_N, or B against B_N), which unbalances the stage that drives
+       the pair.
+     - Not built yet. The driven bench and the input terms of the balance
+       report are in the specification, with the rows
+       ``andnand_x1_driver_ned``, ``xorxnor_x1_driver_ned`` and their NSD
+       rows, listed in ``signoff/pending``.
+   * - 3
+     - Ordinary device mismatch between the two halves of a cell may push NED
+       past the 1.0% limit, and the benches, on nominal devices, cannot see
+       it.
+     - Still open, and listed. A schematic probe of ``lisca_notbuf_x1`` at
+       the typical corner and 1 MHz (``char/mismatch_probe.tcl -seeds 20
+       -scale 1``) gave NED from 0.12% to 4.83% over 20 mismatch samples,
+       13 of them over 1.0%, against 0.0017% on nominal devices. The energy
+       step follows the P1 to P2 threshold difference, as the case said. The
+       row ``notbuf_x1_ned_mismatch`` holds every sample to the limit and
+       stands in ``signoff/pending`` until the energy bench exists and the
+       cell is resized or changed.
