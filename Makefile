@@ -10,9 +10,10 @@ CONFIG   := signoff/lisca.toml
 CELLS := lisca_notbuf_x1 lisca_endcap
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)
+VIEWS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 TEMPLATE := tech/lisca_template.tcl tech/lisca_draw.tcl
 
-.PHONY: all cells views extract test unit signoff pending clean
+.PHONY: all cells views extract test unit template signoff pending clean
 
 all: cells extract
 
@@ -41,6 +42,9 @@ extract: cells
 unit:
 	$(TCLSH) tests/all.tcl
 
+template: $(LEF)
+	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF)
+
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
@@ -51,6 +55,7 @@ pending:
 test: cells
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
+	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
