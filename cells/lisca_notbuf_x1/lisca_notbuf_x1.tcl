@@ -128,10 +128,12 @@ set strap_x1 [expr {$c - 0.12 - $lisca::m2_space}]
 set strap_x0 [expr {$strap_x1 - 0.35}]
 pair metal2 0 0 $edge_x1 $band_y0
 pair metal2 $strap_x0 0 $strap_x1 $band_y0
-pair metal1 0 0 0.93 0.36
-pair metal1 $strap_x0 0 $strap_x1 0.36
-via1 [expr {$edge_x1 / 2.0}] 0.20
-via1 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.20
+# the vias sit 0.25 up, so that they keep the Via1 space from their mirror
+# images in a flipped slice across the rail
+pair metal1 0 0 0.93 0.40
+pair metal1 $strap_x0 0 $strap_x1 0.40
+via1 [expr {$edge_x1 / 2.0}] 0.25
+via1 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.25
 
 # data pins
 set a_pin  {0.30 0.95}
