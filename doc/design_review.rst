@@ -195,7 +195,10 @@ A second review of the architecture raised three more cases.
        the typical corner and 1 MHz (``char/mismatch_probe.tcl -seeds 20
        -scale 1``) gave NED from 0.12% to 4.83% over 20 mismatch samples,
        13 of them over 1.0%, against 0.0017% on nominal devices. The energy
-       step follows the P1 to P2 threshold difference, as the case said. The
-       row ``notbuf_x1_ned_mismatch`` holds every sample to the limit and
-       stands in ``signoff/pending`` until the energy bench exists and the
-       cell is resized or changed.
+       step follows the P1 to P2 threshold difference, as the case said.
+       Wider devices help slowly: four times the widths leaves 6 of 20 over
+       1.0%, and sixteen times meets NED on all 20 at an Eav of 30 fJ, twice
+       the Eav limit (Mismatch study of the NOT/BUF energy balance). The row
+       ``notbuf_x1_ned_mismatch`` holds every sample to the limit and stands
+       in ``signoff/pending`` until the cell is changed so that the recovery
+       residue no longer rests on the P1 to P2 match.
