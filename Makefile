@@ -58,6 +58,7 @@ test: cells
 	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	echo; cat tests/MISSES.md; \
 	exit $$status
 
 clean:

@@ -171,6 +171,20 @@ proc lisca::probe::measured_cycles {} {
     return $cycles
 }
 
+# solver settings and the energy integral, shared with the RC cross-check
+proc lisca::probe::solver_options {} {
+    return ".options chgtol=1e-20 abstol=1e-15 vntol=1e-9 reltol=1e-6"
+}
+
+proc lisca::probe::energy_setup {step stop} {
+    return [list "tran $step $stop 0 $step" \
+        "let lisca_power = -(v(pc) * i(vpc) + v(cs) * i(vcs))"]
+}
+
+proc lisca::probe::energy_measure {cycle start end} {
+    return "meas tran lisca_energy_$cycle integ lisca_power from=$start to=$end"
+}
+
 proc lisca::probe::deck {run kit devices} {
     variable settle
     variable sequence
@@ -194,7 +208,7 @@ proc lisca::probe::deck {run kit devices} {
         ".lib [dict get $kit models] $section" \
         ".include $cell.spice" \
         ".temp $temp" \
-        ".options chgtol=1e-20 abstol=1e-15 vntol=1e-9 reltol=1e-6"]
+        [solver_options]]
     if {$seed} {
         # agauss draws follow this option; set rndseed in .spiceinit leaves
         # them random in ngspice 45
@@ -213,15 +227,14 @@ proc lisca::probe::deck {run kit devices} {
         "CYN y_n 0 ${cload_ff}f" \
         "" \
         ".control" \
-        "tran $step $stop 0 $step" \
-        "let lisca_power = -(v(pc) * i(vpc) + v(cs) * i(vcs))"
+        {*}[energy_setup $step $stop]
 
     foreach cycle [measured_cycles] {
         set start [expr {$cycle * $period}]
         set end [expr {$start + $period}]
         set hold [expr {$start + 0.625 * $period}]
         lappend lines \
-            "meas tran lisca_energy_$cycle integ lisca_power from=$start to=$end" \
+            [energy_measure $cycle $start $end] \
             "meas tran lisca_hold_y_$cycle find v(y) at=$hold" \
             "meas tran lisca_hold_y_n_$cycle find v(y_n) at=$hold" \
             "meas tran lisca_residue_y_$cycle find v(y) at=$end" \
@@ -259,7 +272,7 @@ proc lisca::probe::spiceinit {kit} {
 # Every figure must be printed exactly once, so a crashed or cut-off run
 # fails here instead of reporting zeros.  Only print's "name = value" lines
 # count, because meas echoes the same names with wider spacing.
-proc lisca::probe::parse {log_path devices seed} {
+proc lisca::probe::read_log {log_path seed} {
     if {![file readable $log_path]} {
         error "ngspice log $log_path is missing"
     }
@@ -283,6 +296,11 @@ proc lisca::probe::parse {log_path devices seed} {
         }
         dict set found $name $value
     }
+    return $found
+}
+
+proc lisca::probe::parse {log_path devices seed} {
+    set found [read_log $log_path $seed]
 
     set result [dict create energies {} holds {} residues {} devices {}]
     foreach cycle [measured_cycles] {
