@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lisca_template.tcl]
 
 namespace eval lisca::draw {
     variable width 0.0
-    namespace export start rect pair turned centred centred_pair cut poly_contact via1 pin finish
+    namespace export start rect pair turned centred centred_pair cut poly_contact via1 pin rails supply_pins finish
 }
 
 # Magic's commands fail when called from inside a namespace, so every one
@@ -69,6 +69,30 @@ proc lisca::draw::via1 {x y {pad_w 0.21} {pad_h 0.29}} {
     centred_pair via1 $x $y 0.20 0.20
     centred_pair metal1 $x $y $pad_w $pad_h
     centred_pair metal2 $x $y 0.20 0.29
+}
+
+# GND rails at the slice edges, the VNW rail on the centre line, the NWell band
+proc lisca::draw::rails {} {
+    variable width
+    set h $::lisca::height
+    set g [expr {$::lisca::gnd_width / 2.0}]
+    set v [expr {$::lisca::vnw_width / 2.0}]
+    foreach y $::lisca::gnd_rails {
+        rect metal1 0 [expr {$y - $g}] $width [expr {$y + $g}]
+    }
+    rect metal1 0 [expr {$::lisca::vnw_rail - $v}] $width [expr {$::lisca::vnw_rail + $v}]
+    rect nwell 0 $::lisca::nwell_bottom $width [expr {$h - $::lisca::nwell_bottom}]
+}
+
+# the supply pins over the rails that rails drew
+proc lisca::draw::supply_pins {vnw_index gnd_index} {
+    variable width
+    set g [expr {$::lisca::gnd_width / 2.0}]
+    set v [expr {$::lisca::vnw_width / 2.0}]
+    pin VNW metal1 0 [expr {$::lisca::vnw_rail - $v}] $width [expr {$::lisca::vnw_rail + $v}] $vnw_index inout power
+    foreach y $::lisca::gnd_rails {
+        pin GND metal1 0 [expr {$y - $g}] $width [expr {$y + $g}] $gnd_index inout ground
+    }
 }
 
 proc lisca::draw::pin {name layer x0 y0 x1 y1 index class use} {

@@ -14,6 +14,9 @@ namespace eval lisca {
     variable gnd_rails   {0.0 7.56}
     variable vnw_rail    3.78
 
+    # NWell band of every slice, so that the band runs on through a row
+    variable nwell_bottom 2.30
+
     # Metal3 tracks, all 18 of them
     variable track_first 0.21
     variable track_pitch 0.42

@@ -7,17 +7,10 @@ namespace import lisca::draw::*
 set cell   lisca_endcap
 set width  2.40
 set outdir [expr {[info exists ::env(LISCA_BUILD)] ? $::env(LISCA_BUILD) : "build"}]
-set h      $lisca::height
-
-# same well band as the logic slices, so the band runs on through the row
-set nwell_y0 2.30
 
 start $cell $width
 
-rect metal1 0 -0.22 $width 0.22
-rect metal1 0 [expr {$h - 0.22}] $width [expr {$h + 0.22}]
-rect metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}]
-rect nwell 0 $nwell_y0 $width [expr {$h - $nwell_y0}]
+rails
 
 # substrate ties under both GND rails
 pair psubdiff 0.30 0.25 2.10 0.55
@@ -30,9 +23,7 @@ foreach x {0.60 1.00 1.40 1.80} {
     rect nsubdiffcont [expr {$x - 0.08}] 3.70 [expr {$x + 0.08}] 3.86
 }
 
-pin VNW metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}] 1 inout power
-pin GND metal1 0 -0.22 $width 0.22 2 inout ground
-pin GND metal1 0 [expr {$h - 0.22}] $width [expr {$h + 0.22}] 2 inout ground
+supply_pins 1 2
 
 finish $cell $outdir
 quit -noprompt

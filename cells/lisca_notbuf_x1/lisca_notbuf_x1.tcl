@@ -35,7 +35,6 @@ set x_yn  [expr {$c + 1.805}]
 set p1_y0 2.95
 set p1_y1 [expr {$p1_y0 + $wp}]
 set p1_yc [expr {($p1_y0 + $p1_y1) / 2.0}]
-set nwell_y0 2.30
 
 set y_low   0.80
 set y_via   2.30
@@ -46,10 +45,7 @@ set x_pc_stub 1.05
 start $cell $width
 
 # rails, wells and taps
-rect metal1 0 -0.22 $width 0.22
-rect metal1 0 [expr {$lisca::height - 0.22}] $width [expr {$lisca::height + 0.22}]
-rect metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}]
-rect nwell 0 $nwell_y0 $width [expr {$lisca::height - $nwell_y0}]
+rails
 
 pair psubdiff 0.30 0.25 1.00 0.55
 foreach x {0.45 0.85} { cut psubdiffcont $x 0.40 }
@@ -142,7 +138,6 @@ pair metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_p
 pair metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]
 
 # ports
-set h $lisca::height
 pin A   metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1] 1 input signal
 pin A_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]] 2 input signal
 pin Y   metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1] 3 output signal
@@ -151,9 +146,7 @@ pin PC  metal2 [expr {$x_pc_stub - 0.11}] $y_stub0 [expr {$x_pc_stub + 0.11}] $s
 pin PC  metal2 [expr {$width - $x_pc_stub - 0.11}] $y_stub0 [expr {$width - $x_pc_stub + 0.11}] $stub_y1 5 input signal
 pin CS  metal2 [expr {$x_n7 - 0.11}] $y_stub0 [expr {$x_n7 + 0.11}] $stub_y1 6 input signal
 pin CS  metal2 [expr {$width - $x_n7 - 0.11}] $y_stub0 [expr {$width - $x_n7 + 0.11}] $stub_y1 6 input signal
-pin VNW metal1 0 [expr {$lisca::vnw_rail - 0.22}] $width [expr {$lisca::vnw_rail + 0.22}] 7 inout power
-pin GND metal1 0 -0.22 $width 0.22 8 inout ground
-pin GND metal1 0 [expr {$h - 0.22}] $width [expr {$h + 0.22}] 8 inout ground
+supply_pins 7 8
 
 finish $cell $outdir
 quit -noprompt
