@@ -82,7 +82,9 @@ Findings
      - Converged tolerances that allow a maximum step of 1/250 of the period,
        a light fmax deck with 8 bisection steps, characterisation once inside
        signoff's spec check, and a budget of 35 core-minutes of ngspice.
-     - Measured at each landing.
+     - Measured at each landing. For the slice template and first cells,
+       ``.ci/run`` on a clean clone took 26 s on 8 cores and 33 s pinned to
+       2 cores, with no energy bench yet.
    * - R6
      - A symmetric RC fixture draws the same energy every cycle, so as a NED
        floor it reads zero and cannot see the cell's own integration error.
