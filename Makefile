@@ -54,10 +54,10 @@ pending:
 # the unit tests and the sign-off run both go ahead, and either fails the target
 test: cells
 	@status=0; \
-	$(TCLSH) tests/all.tcl || status=1; \
-	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	echo "signoff/pending:"; cat signoff/pending; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory template || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
 	echo; cat tests/MISSES.md; \
 	exit $$status
 

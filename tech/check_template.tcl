@@ -117,6 +117,17 @@ proc lisca::template_check::close_block {kind name} {
     }
 }
 
+# The next keyword of a block that has no name after its END (UNITS,
+# PROPERTYDEFINITIONS), or "" once the block is closed
+proc lisca::template_check::next_in_block {block} {
+    set keyword [next_word $block]
+    if {$keyword eq "END"} {
+        close_block $block $block
+        return ""
+    }
+    return $keyword
+}
+
 # Library level
 
 proc lisca::template_check::parse_lef {text {name "LEF"}} {
@@ -184,12 +195,7 @@ proc lisca::template_check::parse_lef {text {name "LEF"}} {
 }
 
 proc lisca::template_check::parse_units {} {
-    while 1 {
-        set keyword [next_word UNITS]
-        if {$keyword eq "END"} {
-            close_block UNITS UNITS
-            return
-        }
+    while {[set keyword [next_in_block UNITS]] ne ""} {
         expect_one_of "UNITS entry" $keyword {
             DATABASE TIME CAPACITANCE RESISTANCE POWER CURRENT VOLTAGE FREQUENCY
         }
@@ -200,12 +206,7 @@ proc lisca::template_check::parse_units {} {
 }
 
 proc lisca::template_check::parse_property_definitions {} {
-    while 1 {
-        set keyword [next_word PROPERTYDEFINITIONS]
-        if {$keyword eq "END"} {
-            close_block PROPERTYDEFINITIONS PROPERTYDEFINITIONS
-            return
-        }
+    while {[set keyword [next_in_block PROPERTYDEFINITIONS]] ne ""} {
         expect_one_of "property object" $keyword {
             LIBRARY MACRO PIN LAYER VIA VIARULE NONDEFAULTRULE COMPONENTPIN
         }

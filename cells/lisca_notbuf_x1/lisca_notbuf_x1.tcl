@@ -41,6 +41,8 @@ set y_via   2.30
 set y_bus   2.72
 set y_stub0 2.155
 set x_pc_stub 1.05
+set clock_half 0.11
+set data_half  0.12
 
 start $cell $width
 
@@ -103,15 +105,17 @@ via1 $x_pc_stub $p1_yc
 pair metal1 [expr {$x_n7 - 0.08}] 1.92 [expr {$x_n7 + 0.08}] $y_via
 via1 $x_n7 $y_via
 
-# stubs across the clock band
+# stubs across the clock band, one for each half
 set stub_y1 [expr {$lisca::height - $y_stub0}]
-foreach x [list $x_pc_stub [expr {$width - $x_pc_stub}] $x_n7 [expr {$width - $x_n7}]] {
-    rect metal2 [expr {$x - 0.11}] $y_stub0 [expr {$x + 0.11}] $stub_y1
+set clock_stubs {}
+foreach {name x} [list PC $x_pc_stub PC [expr {$width - $x_pc_stub}] CS $x_n7 CS [expr {$width - $x_n7}]] {
+    lappend clock_stubs $name [list [expr {$x - $clock_half}] $y_stub0 [expr {$x + $clock_half}] $stub_y1]
 }
+foreach {name box} $clock_stubs { rect metal2 {*}$box }
 
 # GND shield under the clock band, cut by the stubs into edge pieces and a
 # centre piece, each strapped to a GND rail outside the band
-set notch     [expr {0.11 + $lisca::shield_notch}]
+set notch     [expr {$clock_half + $lisca::shield_notch}]
 set edge_x1   [expr {$width - $x_n7 - $notch}]
 set centre_x0 [expr {$x_pc_stub + $notch}]
 set centre_x1 [expr {$width - $x_pc_stub - $notch}]
@@ -120,7 +124,7 @@ set band_y1   $lisca::shield_top
 pair metal2 0 $band_y0 $edge_x1 $band_y1
 rect metal2 $centre_x0 $band_y0 $centre_x1 $band_y1
 
-set strap_x1 [expr {$c - 0.12 - $lisca::m2_space}]
+set strap_x1 [expr {$c - $data_half - $lisca::m2_space}]
 set strap_x0 [expr {$strap_x1 - 0.35}]
 pair metal2 0 0 $edge_x1 $band_y0
 pair metal2 $strap_x0 0 $strap_x1 $band_y0
@@ -131,21 +135,20 @@ pair metal1 $strap_x0 0 $strap_x1 0.40
 via1 [expr {$edge_x1 / 2.0}] 0.25
 via1 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.25
 
-# data pins
-set a_pin  {0.30 0.95}
-set y_pin  {1.165 1.885}
-pair metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]
-pair metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]
+# data pins on the centre line, complements turned (and so mirrored)
+set a_pin [list [expr {$c - $data_half}] 0.30 [expr {$c + $data_half}] 0.95]
+set y_pin [list [expr {$c - $data_half}] 1.165 [expr {$c + $data_half}] 1.885]
+pair metal2 {*}$a_pin
+pair metal2 {*}$y_pin
 
 # ports
-pin A   metal2 [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1] 1 input signal
-pin A_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $a_pin 0] [expr {$c + 0.12}] [lindex $a_pin 1]] 2 input signal
-pin Y   metal2 [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1] 3 output signal
-pin Y_N metal2 {*}[turned [expr {$c - 0.12}] [lindex $y_pin 0] [expr {$c + 0.12}] [lindex $y_pin 1]] 4 output signal
-pin PC  metal2 [expr {$x_pc_stub - 0.11}] $y_stub0 [expr {$x_pc_stub + 0.11}] $stub_y1 5 input signal
-pin PC  metal2 [expr {$width - $x_pc_stub - 0.11}] $y_stub0 [expr {$width - $x_pc_stub + 0.11}] $stub_y1 5 input signal
-pin CS  metal2 [expr {$x_n7 - 0.11}] $y_stub0 [expr {$x_n7 + 0.11}] $stub_y1 6 input signal
-pin CS  metal2 [expr {$width - $x_n7 - 0.11}] $y_stub0 [expr {$width - $x_n7 + 0.11}] $stub_y1 6 input signal
+pin A   metal2 {*}$a_pin 1 input signal
+pin A_N metal2 {*}[turned {*}$a_pin] 2 input signal
+pin Y   metal2 {*}$y_pin 3 output signal
+pin Y_N metal2 {*}[turned {*}$y_pin] 4 output signal
+foreach {name box} $clock_stubs {
+    pin $name metal2 {*}$box [dict get {PC 5 CS 6} $name] input signal
+}
 supply_pins 7 8
 
 finish $cell $outdir
