@@ -13,7 +13,7 @@ LEF   := $(CELLS:%=build/lef/%.lef)
 VIEWS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 TEMPLATE := tech/lisca_template.tcl tech/lisca_draw.tcl
 
-.PHONY: all cells views extract test unit template signoff pending clean
+.PHONY: all cells views extract test unit template signoff datasheets pending clean
 
 all: cells extract
 
@@ -39,7 +39,8 @@ views: $(LEF)
 extract: cells
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
-unit:
+# the bench tests simulate the extracted cells
+unit: extract
 	$(TCLSH) tests/all.tcl
 
 template: $(LEF)
@@ -48,8 +49,16 @@ template: $(LEF)
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
+# datasheets from the figures of the last sign-off run
+datasheets:
+	$(TCLSH) char/datasheet.tcl build/signoff/lisca
+
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/# datasheets from the figures of the last sign-off run
+datasheets:
+	$(TCLSH) char/datasheet.tcl build/signoff/lisca
+
+pending:"; cat signoff/pending
 
 # the unit tests and the sign-off run both go ahead, and either fails the target
 test: cells

@@ -48,4 +48,6 @@ test endcap-4 {a stand-in that does not define the cell fails the run} -body {
     leak missing_endcap.sp 1.2
 } -returnCodes error -result {no leak_na line in the bench output}
 
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
+exit $failed
