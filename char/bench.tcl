@@ -3,6 +3,7 @@
 package require Tcl 8.6
 
 namespace eval lisca::bench {
+    namespace export read_file write_file
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Four equal quarters.  CS rises at the start of idle and has finished

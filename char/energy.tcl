@@ -183,22 +183,31 @@ proc lisca::energybench::readings {plan log} {
     return $result
 }
 
-# Worst swing at mid-hold, as a share of the PC peak.  The true rail is the
-# one that the function gives, so a wrong sense shows as a negative swing.
-proc lisca::energybench::swing_pct {outputs ys y_ns vdd} {
+# The true and the false rail of each cycle, as {high low} pairs.  The true
+# rail is the one that the function gives, so a wrong sense shows as a
+# high rail below the low one.
+proc lisca::energybench::rail_pairs {outputs ys y_ns} {
     if {![llength $outputs] || [llength $ys] != [llength $outputs]
             || [llength $y_ns] != [llength $outputs]} {
-        error "swing needs one Y and one Y_N level for each cycle"
+        error "need one Y and one Y_N level for each cycle"
     }
-    set swings {}
+    set pairs {}
     foreach out $outputs y $ys y_n $y_ns {
         foreach level [list $y $y_n] {
             if {![lisca::bench::is_number $level]} {
                 error "rail level \"$level\" is not a number"
             }
         }
-        set high [expr {$out ? $y : $y_n}]
-        set low [expr {$out ? $y_n : $y}]
+        lappend pairs [expr {$out ? [list $y $y_n] : [list $y_n $y]}]
+    }
+    return $pairs
+}
+
+# Worst swing at mid-hold, as a share of the PC peak
+proc lisca::energybench::swing_pct {outputs ys y_ns vdd} {
+    set swings {}
+    foreach pair [rail_pairs $outputs $ys $y_ns] {
+        lassign $pair high low
         lappend swings [expr {100.0 * ($high - $low) / $vdd}]
     }
     return [tcl::mathfunc::min {*}$swings]

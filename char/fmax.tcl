@@ -26,19 +26,9 @@ source [file join $lisca::fmaxbench::here energy.tcl]
 proc lisca::fmaxbench::misses {outputs ys y_ns vdd} {
     variable high_share
     variable low_share
-    if {![llength $outputs] || [llength $ys] != [llength $outputs]
-            || [llength $y_ns] != [llength $outputs]} {
-        error "fmax needs one Y and one Y_N level for each cycle"
-    }
     set count 0
-    foreach out $outputs y $ys y_n $y_ns {
-        foreach level [list $y $y_n] {
-            if {![lisca::bench::is_number $level]} {
-                error "rail level \"$level\" is not a number"
-            }
-        }
-        set high [expr {$out ? $y : $y_n}]
-        set low [expr {$out ? $y_n : $y}]
+    foreach pair [lisca::energybench::rail_pairs $outputs $ys $y_ns] {
+        lassign $pair high low
         if {!($high > $high_share * $vdd && $low < $low_share * $vdd)} {
             incr count
         }

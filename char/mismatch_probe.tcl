@@ -23,7 +23,12 @@ namespace eval lisca::probe {
         -seeds 20 -nominal 0 -jobs 1 -out build/study/mismatch]
 }
 
+source [file join $lisca::probe::here bench.tcl]
 source [file join $lisca::probe::here energy_math.tcl]
+
+namespace eval lisca::probe {
+    namespace import ::lisca::bench::read_file ::lisca::bench::write_file
+}
 
 proc lisca::probe::usage {} {
     return "usage: tclsh char/mismatch_probe.tcl ?-nominal? ?-seeds N? ?-scale S?\
@@ -86,19 +91,6 @@ proc lisca::probe::kit {} {
         }
     }
     return $kit
-}
-
-proc lisca::probe::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc lisca::probe::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Scaled copy of the cell: every device width times the scale.  Returns the

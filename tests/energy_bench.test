@@ -232,15 +232,15 @@ test swing-3 {a wrong sense gives a negative swing} -body {
 
 test swing-4 {no cycle fails} -body {
     lisca::energybench::swing_pct {} {} {} 1.2
-} -returnCodes error -result {swing needs one Y and one Y_N level for each cycle}
+} -returnCodes error -result {need one Y and one Y_N level for each cycle}
 
 test swing-5 {one Y level short fails} -body {
     lisca::energybench::swing_pct {1 0} {1.2} {0 1.2} 1.2
-} -returnCodes error -result {swing needs one Y and one Y_N level for each cycle}
+} -returnCodes error -result {need one Y and one Y_N level for each cycle}
 
 test swing-6 {one Y_N level short fails} -body {
     lisca::energybench::swing_pct {1 0} {1.2 0} {0} 1.2
-} -returnCodes error -result {swing needs one Y and one Y_N level for each cycle}
+} -returnCodes error -result {need one Y and one Y_N level for each cycle}
 
 test swing-7 {a level that is not a number fails} -body {
     lisca::energybench::swing_pct {1 0} {1.2 0} {0 nan} 1.2

@@ -72,15 +72,15 @@ test misses-7 {one bad cycle is counted in first and in last place} -body {
 
 test misses-8 {no cycles fail} -body {
     lisca::fmaxbench::misses {} {} {} $vdd
-} -returnCodes error -result {fmax needs one Y and one Y_N level for each cycle}
+} -returnCodes error -result {need one Y and one Y_N level for each cycle}
 
 test misses-9 {one Y level short fails} -body {
     lisca::fmaxbench::misses $outputs [lrange $good_y 0 end-1] $good_y_n $vdd
-} -returnCodes error -result {fmax needs one Y and one Y_N level for each cycle}
+} -returnCodes error -result {need one Y and one Y_N level for each cycle}
 
 test misses-10 {one Y_N level short fails} -body {
     lisca::fmaxbench::misses $outputs $good_y [lrange $good_y_n 1 end] $vdd
-} -returnCodes error -result {fmax needs one Y and one Y_N level for each cycle}
+} -returnCodes error -result {need one Y and one Y_N level for each cycle}
 
 test misses-11 {a level that is not a number fails} -body {
     list \
