@@ -54,11 +54,7 @@ datasheets:
 	$(TCLSH) char/datasheet.tcl build/signoff/lisca
 
 pending:
-	@echo "signoff/# datasheets from the figures of the last sign-off run
-datasheets:
-	$(TCLSH) char/datasheet.tcl build/signoff/lisca
-
-pending:"; cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending
 
 # the unit tests and the sign-off run both go ahead, and either fails the target
 test: cells

@@ -18,16 +18,23 @@ namespace eval lisca::bench {
 }
 
 proc lisca::bench::read_file {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
 }
 
+# written whole or not at all
 proc lisca::bench::write_file {path text} {
-    set channel [open $path w]
+    set channel [open $path.part w]
+    fconfigure $channel -encoding utf-8 -translation lf
     puts -nonewline $channel $text
     close $channel
+    file rename -force $path.part $path
 }
 
 proc lisca::bench::is_number {value} {

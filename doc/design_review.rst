@@ -50,7 +50,12 @@ Findings
      - Compare the whole cycle (ramp up, hold of at least 5 RC, ramp down)
        with twice the one-ramp loss,
        2 (RC/T) C V² (1 - (RC/T)(1 - exp(-T/RC))), at RC/T = 0.04 and 0.5.
-     - Not covered yet. Comes with the energy benches.
+     - ``tests/energy_bench.test`` (``rc-*``) runs the energy bench's own
+       deck writer and integral on an RC stand-in at RC/T = 0.04 and 0.5 and
+       holds every cycle within 1% of twice the one-ramp loss, and no cycle
+       within 1% of one ramp's or four ramps' loss. The 1/250 run at RC/T =
+       0.04 misses by 1.19% and is a listed known miss, so the bench takes
+       its figures from the 1/1000 run.
    * - R3
      - The mirror-paired clock tracks carry eight different nets, so in place
        Y's wiring lies under PC1 to PC4 and Y_N's under CS1 to CS4. The
@@ -95,7 +100,12 @@ Findings
        energy run is repeated at a quarter of its step, the larger NED is
        printed with the difference as ``ned_step_pct``, and no floor is
        substituted.
-     - Not covered yet. Comes with the energy benches.
+     - ``char/energy.tcl`` runs every energy simulation at 1/250 and at
+       1/1000 of the period and prints the larger NED with ``ned_step_pct``.
+       ``tests/energy_bench.test`` (``figures-*``) checks that the larger NED
+       is printed whichever run gives it, and (``coupling-*``) that the low
+       rail's peak of the extracted NOT/BUF at 1 MHz agrees between the two
+       steps within 5%.
    * - R7
      - With A_N, B_N and Y_N pins at the mirror positions of A, B and Y, a
        mirror-symmetric gate needs f(not A, not B) = not f(A, B), which

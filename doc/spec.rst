@@ -41,6 +41,20 @@ frequencies and the contactless smartcard carrier. The low end matters most,
 because at 1 MHz hold and recovery last 250 ns each and the leakage during
 them depends on the data.
 
+The energy bench (``char/energy.tcl``) runs on the netlist that ``signoff
+extract`` writes. Every source is a PWL on one time base, CS is high for 23%
+of the period from the start of idle with 50 ps edges (0.5% of the period
+where that is shorter), and the inputs follow the phase before, rising in
+idle and falling in hold. ngspice integrates with gear at chgtol = 1e-20,
+abstol = 1e-15, vntol = 1e-9 and reltol = 1e-6. Each run is made at a maximum
+step of 1/250 and again at 1/1000 of the period. The printed NED and NSD are
+the larger of the two, and every other figure comes from the 1/1000 run,
+because the 1/250 run reads 1.2% low on an RC stand-in at RC/T = 0.04. The
+fmax bench (``char/fmax.tcl``) uses the same deck with reltol = 1e-4 and a
+maximum step of 1/200 of the period, and bisects geometrically between 10 MHz
+and 4 GHz in eight steps. Both ends of the range are simulated whenever the
+search leans on them.
+
 A row marked *stretch* is computed and printed in every sign-off run but does
 not gate it. Every other row gates.
 

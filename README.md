@@ -9,13 +9,22 @@ make         # builds every cell from source into build/ and extracts it
 make test    # runs the unit tests and the sign-off
 ```
 
-`make` runs each cell's Magic script (`cells/NAME/NAME.tcl`) in batch, which writes `build/gds/NAME.gds` and `build/lef/NAME.lef`, and then `signoff extract`, which writes `build/extracted/NAME.spice`. `make views` copies the built LEF views over the committed ones in `cells/`. `make test` runs the tcltest suites (`tests/all.tcl`) and then `signoff run signoff/lisca.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
+`make` runs each cell's Magic script (`cells/NAME/NAME.tcl`) in batch, which writes `build/gds/NAME.gds` and `build/lef/NAME.lef`, and then `signoff extract`, which writes `build/extracted/NAME.spice`. `make views` copies the built LEF views over the committed ones in `cells/`. `make test` runs the tcltest suites (`tests/all.tcl`) and then `signoff run signoff/lisca.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`. `make datasheets` writes `cells/NAME/NAME.md` from the figures of the last sign-off run.
+
+One bench can be run by hand on the extracted netlists, for example
+
+```
+signoff sim signoff/lisca.toml energy_notbuf_x1 --corner typ_1p20V_25C
+signoff sim signoff/lisca.toml energy_notbuf_x1 --corner typ_1p20V_25C --samples 20
+```
+
+where `--samples` draws that many mismatch samples with fixed seeds. Each run leaves its decks and ngspice logs under `build/signoff/lisca.sim.BENCH/spec/`.
 
 ## Cells
 
 | cell | kind | function | state |
 |---|---|---|---|
-| `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS |
+| `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS, energy and fmax rows met at both corners; the mismatch row misses (see `signoff/pending`) |
 | `lisca_endcap` | slice | none, well and substrate ties | drawn, clean in the kit's DRC and LVS |
 
 Every cell, specification row and fault that is not built yet is listed in `signoff/pending`.
@@ -27,9 +36,10 @@ Every cell, specification row and fault that is not built yet is listed in `sign
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic, specification rows, faults |
 | Magic 8.3 | drawing and writing GDS and LEF (`ihp-sg13g2.magicrc` of the kit) |
 | Netgen, KLayout | called by `signoff` for LVS and the kit's DRC deck |
-| ngspice 45 | simulation with the kit's OSDI models |
+| ngspice 45 | simulation with the kit's OSDI models; the energy benches integrate with gear |
 | Icarus Verilog | the Verilog models' tests |
-| tclsh 8.6 with tcltest | checks, characterisation scripts and their tests |
+| tclsh 8.6 with tcltest | checks, benches, characterisation scripts and their tests |
+| python3 | called by `signoff` and by the kit's KLayout decks |
 | GNU make, patch | the build and signoff's fault check |
 
 The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff run signoff/lisca.toml` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -44,7 +54,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line o
 | `tech/lisca_draw.tcl` | Magic drawing helpers for the slice scripts |
 | `tech/check_template.tcl` | our check of the template's pin rules on each slice's LEF |
 | `cells/NAME/` | schematic (`.spice`), Magic script (`.tcl`), Verilog model (`.v`) and LEF |
-| `char/` | benches |
+| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench and the datasheet generator |
 | `signoff/` | `lisca.toml`, the locked `lisca.limits.toml`, `pending` |
 | `tests/` | tcltest suites; `cases/` own inputs, `faults/` deliberate test bugs |
 | `doc/` | the specification and the design review |
