@@ -282,12 +282,20 @@ proc lisca::bench::pwl {name node times level} {
     return [join $lines \n]
 }
 
-# PC of a phase shifted by `shift` periods
+# PC and CS of a phase shifted by `shift` periods.  A later phase starts in
+# its own first idle quarter: until then its PC stays at 0 V and its CS
+# high, so its rails are shorted and low instead of balanced on a high PC.
 proc lisca::bench::pc_level {shape vdd period shift time} {
+    if {$time < $shift * $period} {
+        return 0.0
+    }
     expr {$vdd * [wave_level [trapezoid_points $shape] $period $shift $time]}
 }
 
 proc lisca::bench::cs_level {shape vdd period shift time} {
+    if {$shift > 0 && $time <= $shift * $period + [cs_edge $period]} {
+        return $vdd
+    }
     expr {$vdd * [wave_level [cs_points $shape $period] $period $shift $time]}
 }
 
@@ -303,22 +311,66 @@ proc lisca::bench::rail_level {shape vdd period shift bits time} {
     expr {$vdd * [wave_level [trapezoid_points $shape] $period $before $time]}
 }
 
-# Runs ngspice in batch in its own folder; a non-zero exit fails
+# Runs ngspice in batch in its own folder; a non-zero exit fails, with the
+# error code LISCA TIMESTEP where the run stopped on "Timestep too small"
 proc lisca::bench::run {folder} {
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b deck.cir -o ngspice.log >/dev/null 2>@1} message]
     cd $here
     if {$failed} {
-        set tail ""
-        catch {set tail [lrange [split [read_file [file join $folder ngspice.log]] \n] end-8 end]}
-        error "ngspice failed in $folder: $message\n[join $tail \n]"
+        set log ""
+        catch {set log [read_file [file join $folder ngspice.log]]}
+        set tail [join [lrange [split $log \n] end-8 end] \n]
+        set code [expr {[string match "*Timestep too small*" $log] ? "TIMESTEP" : "NGSPICE"}]
+        return -code error -errorcode [list LISCA $code] "ngspice failed in $folder: $message\n$tail"
     }
     return [file join $folder ngspice.log]
 }
 
-# Every name must be printed exactly once as "name = number", and the log
-# must end with the marker, so a cut or crashed run fails here
+# Runs a deck with each solver setting in turn until one gets through.  A
+# corner of a PWL source can leave ngspice unable to converge at any step
+# with one setting and not with its neighbour, so only "Timestep too small"
+# moves on to the next setting; any other failure stops at once.  `deck` is
+# a command prefix that takes a setting and gives the deck text.  Returns
+# the log and the number of the setting that ran (1 for the first).
+proc lisca::bench::run_settings {folder settings deck generator} {
+    file delete -force $folder
+    set stops {}
+    set attempt 0
+    foreach setting $settings {
+        incr attempt
+        set place [file join $folder attempt$attempt]
+        file mkdir $place
+        write_file [file join $place .spiceinit] [spiceinit $generator]
+        write_file [file join $place deck.cir] [{*}$deck $setting]
+        if {[catch {run $place} result options]} {
+            if {[dict get $options -errorcode] ne {LISCA TIMESTEP}} {
+                return -options $options $result
+            }
+            lappend stops "setting $attempt: $result"
+            continue
+        }
+        return [list $result $attempt]
+    }
+    error "every solver setting stopped with \"Timestep too small\" in $folder:\n[join $stops \n]"
+}
+
+# One simulation of a bench in its own folder.  The bench's namespace gives
+# `deck run setting` and `readings plan log`.  Returns the readings with the
+# number of the solver setting that ran.
+proc lisca::bench::simulate {bench run folder generator} {
+    lassign [run_settings $folder [dict get $run settings] [list ${bench}::deck $run] $generator] \
+        log attempt
+    set result [${bench}::readings [dict get $run plan] $log]
+    dict set result attempt $attempt
+    return $result
+}
+
+# Every name must be printed exactly once as "name = number", the log must
+# end with the marker, and the transient must not have been aborted.  A run
+# that stops on "Timestep too small" still prints the marker and zeros for
+# its integrals, so the abort is looked for as well.
 proc lisca::bench::read_prints {log names} {
     if {![file readable $log]} {
         error "ngspice log $log is missing"
@@ -329,6 +381,10 @@ proc lisca::bench::read_prints {log names} {
     }
     if {![regexp -line {^lisca_end$} $text]} {
         error "$log: no end marker, the run stopped early"
+    }
+    if {[regexp -line {^\s*tran simulation\(s\) aborted} $text]
+            || [string match "*Timestep too small*" $text]} {
+        error "$log: the transient was aborted"
     }
 
     set found [dict create]

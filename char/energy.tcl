@@ -14,15 +14,18 @@ namespace eval lisca::energybench {
     variable settle 2
 
     # The charge tolerance, not reltol, sets the integration error, and
-    # trapezoidal integration rings at the CS edges, hence gear.
-    variable energy_options "method=gear chgtol=1e-20 abstol=1e-15 vntol=1e-9 reltol=1e-6"
+    # trapezoidal integration rings at the CS edges, hence gear.  ngspice
+    # starts again from tstep (a share of the maximum step here) after every
+    # PWL corner.  With tstep at the maximum step, runs stopped with
+    # "Timestep too small" at the end of a CS rise (100 MHz nominal, two of
+    # 40 mismatch samples), and with tstep at 1e-5 of it one sample of 40
+    # still did, where the next setting ran.
+    variable energy_settings {
+        {options "method=gear chgtol=1e-20 abstol=1e-15 vntol=1e-9 reltol=1e-6" first_step 1e-5}
+        {options "method=gear chgtol=1e-20 abstol=1e-15 vntol=1e-9 reltol=1e-6" first_step 1}
+        {options "method=gear chgtol=1e-20 abstol=1e-12 vntol=1e-9 reltol=1e-6" first_step 1e-5}
+    }
     variable divisors {250 1000}
-
-    # ngspice starts again from tstep after every PWL corner.  With tstep
-    # equal to the maximum step, runs stopped with "Timestep too small" at
-    # the end of a CS rise (100 MHz nominal, and two of 40 mismatch samples
-    # at 1 and 13.56 MHz), so tstep is a small share of the maximum step.
-    variable first_step 1e-5
 }
 
 source [file join $lisca::energybench::here bench.tcl]
@@ -81,14 +84,16 @@ proc lisca::energybench::transition {plan cycle} {
 }
 
 # The deck.  `run` holds cell, ports, header, netlist, vdd, period, cload_ff,
-# divisor, options, shape and the plan.
-proc lisca::energybench::deck {run} {
+# divisor, settings, shape and the plan; `setting` is one of the settings.
+proc lisca::energybench::deck {run setting} {
     variable generator
-    variable first_step
     dict with run {}
+    set options [dict get $setting options]
+    set first_step [dict get $setting first_step]
 
     set cycles [llength [dict get $plan states]]
-    set stop [lisca::bench::time_text [expr {$cycles * $period}]]
+    # a little past the last cycle, so that a measure at its end is inside
+    set stop [lisca::bench::time_text [expr {($cycles + 0.05) * $period}]]
     set step [expr {$period / $divisor}]
     set times [lisca::bench::timebase $shape $period $cycles {0 -0.25}]
 
@@ -137,7 +142,8 @@ proc lisca::energybench::deck {run} {
             "meas tran lisca_y_$cycle find v(y) at=$mid" \
             "meas tran lisca_y_n_$cycle find v(y_n) at=$mid" \
             "meas tran lisca_lowmax_$cycle max v($low) from=$hold_start to=$end" \
-            "meas tran lisca_lowmin_$cycle min v($low) from=$hold_start to=$end"
+            "meas tran lisca_lowmin_$cycle min v($low) from=$hold_start to=$end" \
+            "meas tran lisca_residue_$cycle find v([expr {$y ? "y" : "y_n"}]) at=$end"
     }
     lappend lines "set numdgt=15"
     foreach name $names {
@@ -154,29 +160,25 @@ proc lisca::energybench::measured_outputs {plan} {
 proc lisca::energybench::measure_names {plan} {
     set names {}
     foreach cycle [dict get $plan measured] {
-        foreach measure {energy ipeak y y_n lowmax lowmin} {
+        foreach measure {energy ipeak y y_n lowmax lowmin residue} {
             lappend names lisca_${measure}_$cycle
         }
     }
     return $names
 }
 
-# One simulation in its own folder; returns the per-cycle readings
+# One simulation in its own folder; returns the per-cycle readings and the
+# number of the solver setting that ran
 proc lisca::energybench::simulate {run folder} {
     variable generator
-    file delete -force $folder
-    file mkdir $folder
-    lisca::bench::write_file [file join $folder .spiceinit] [lisca::bench::spiceinit $generator]
-    lisca::bench::write_file [file join $folder deck.cir] [deck $run]
-    set log [lisca::bench::run $folder]
-    return [readings [dict get $run plan] $log]
+    lisca::bench::simulate lisca::energybench $run $folder $generator
 }
 
 proc lisca::energybench::readings {plan log} {
     set values [lisca::bench::read_prints $log [measure_names $plan]]
     set result [dict create]
     foreach cycle [dict get $plan measured] {
-        foreach measure {energy ipeak y y_n lowmax lowmin} {
+        foreach measure {energy ipeak y y_n lowmax lowmin residue} {
             dict lappend result $measure [dict get $values lisca_${measure}_$cycle]
         }
     }
@@ -232,6 +234,33 @@ proc lisca::energybench::low_peak {maxima minima} {
     return $peak
 }
 
+# Signed difference of the Y = 1 and Y = 0 groups, in the values' unit.
+# `groups` gives each value's group.
+proc lisca::energybench::difference {values groups} {
+    if {[llength $values] != [llength $groups] || ![llength $values]} {
+        error "need one group for each value"
+    }
+    set split [dict create 0 {} 1 {}]
+    foreach value $values group $groups {
+        if {![lisca::bench::is_number $value]} {
+            error "value \"$value\" is not a number"
+        }
+        if {$group ni {0 1}} {
+            error "group \"$group\" is neither 0 nor 1"
+        }
+        dict lappend split $group $value
+    }
+    set means {}
+    foreach group {0 1} {
+        set members [dict get $split $group]
+        if {![llength $members]} {
+            error "no value in group $group"
+        }
+        lappend means [expr {[tcl::mathop::+ 0.0 {*}$members] / [llength $members]}]
+    }
+    expr {[lindex $means 1] - [lindex $means 0]}
+}
+
 # Spread of the peak PC current over the transitions
 proc lisca::energybench::spread_pct {peaks} {
     if {[catch {llength $peaks} count] || $count < 2} {
@@ -272,11 +301,18 @@ proc lisca::energybench::figures {plan base fine vdd} {
         swing_pct        [swing_pct $outputs [dict get $fine y] [dict get $fine y_n] $vdd] \
         low_peak_mv      [expr {1e3 * [low_peak [dict get $fine lowmax] [dict get $fine lowmin]]}] \
         ipeak_ua         [expr {1e6 * [tcl::mathfunc::max {*}[dict get $fine ipeak]]}] \
-        ipeak_spread_pct [spread_pct [dict get $fine ipeak]]]
+        ipeak_spread_pct [spread_pct [dict get $fine ipeak]] \
+        residue_mv       [expr {1e3 * [lisca::energy::eav [dict get $fine residue]]}] \
+        residue_d_mv     [expr {1e3 * [difference [dict get $fine residue] $outputs]}] \
+        solver_setting   [expr {max([attempt_of $base], [attempt_of $fine])}]]
     foreach cycle [dict get $plan measured] energy $energies {
         dict set figures e[transition $plan $cycle]_fj [expr {$energy * 1e15}]
     }
     return $figures
+}
+
+proc lisca::energybench::attempt_of {readings} {
+    expr {[dict exists $readings attempt] ? [dict get $readings attempt] : 1}
 }
 
 # Settings from signoff's environment, for one cell
@@ -296,9 +332,9 @@ proc lisca::energybench::signoff_run {cell kind} {
 }
 
 proc lisca::energybench::measure {run folder} {
-    variable energy_options
+    variable energy_settings
     variable divisors
-    dict set run options $energy_options
+    dict set run settings $energy_settings
     set results {}
     foreach divisor $divisors {
         dict set run divisor $divisor

@@ -6,7 +6,10 @@ package require Tcl 8.6
 namespace eval lisca::fmaxbench {
     variable here [file dirname [file normalize [info script]]]
 
-    variable light_options "method=gear reltol=1e-4"
+    variable light_settings {
+        {options "method=gear reltol=1e-4" first_step 1e-5}
+        {options "method=gear reltol=1e-4" first_step 1}
+    }
     variable divisor 200
 
     # geometric bisection between these frequencies (MHz)
@@ -37,10 +40,10 @@ proc lisca::fmaxbench::misses {outputs ys y_ns vdd} {
 }
 
 proc lisca::fmaxbench::evaluates {run folder freq_mhz} {
-    variable light_options
+    variable light_settings
     variable divisor
     dict set run period [expr {1e-6 / $freq_mhz}]
-    dict set run options $light_options
+    dict set run settings $light_settings
     dict set run divisor $divisor
     set readings [lisca::energybench::simulate $run \
         [file join $folder [format %.6gMHz $freq_mhz]]]

@@ -214,3 +214,98 @@ A second review of the architecture raised three more cases.
        ``notbuf_x1_ned_mismatch`` holds every sample to the limit and stands
        in ``signoff/pending`` until the cell is changed so that the recovery
        residue no longer rests on the P1 to P2 match.
+
+Review of the pipeline and mismatch change
+------------------------------------------
+
+The architecture gained its section on mismatch and the pipeline after two
+probes on this machine, one on the extracted NOT/BUF with gear integration
+and one on schematic NOT/BUF chains under the kit's mismatch models. A review
+of that change raised the findings below. The chain bench (``char/chain.tcl``)
+answers most of them, and its rows are in ``signoff/lisca.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Trapezoidal integration gives the extracted NOT/BUF a false NED of
+       0.75 to 2.5% at 1 MHz, all of it around the CS edges, and PULSE and
+       PWL breakpoints 1e-17 s apart stopped a run at 13.56 MHz.
+     - high
+     - Every energy deck integrates with gear, and every source of a deck is
+       a PWL on one time base. Every time in a deck (PWL corners, the stop
+       time, measure windows) is written by one formatter, so that one
+       instant is one number.
+     - ``char/bench.tcl`` writes every deck of the energy, fmax and chain
+       benches. The nominal NOT/BUF rows of the sign-off run give NED of
+       0.02% or less at both corners and all four frequencies.
+   * - P2
+     - In a chain the stage before shares its rails during this stage's
+       recovery, so both inputs sit near 0.25 V while PC is high, and the
+       devices on the false input leak below threshold. The lone-cell bench
+       holds its inputs at 0 V and cannot see it.
+     - high
+     - The chain bench judges the secure property on three extracted stages
+       a quarter period apart.
+     - Rows ``chain_notbuf_x1_ned``, ``_nsd``, ``_de`` and
+       ``_ned_mismatch``, with the direct probes of the middle stage printed
+       beside them.
+   * - P3
+     - A CS pulse that rises while PC is still at 0.6 V in recovery lifts the
+       low rail to 0.3 to 0.4 V and carries the shared level into the next
+       stage's hold.
+     - high
+     - Rejected. The CS pulse stays as specified, rising at the start of
+       idle.
+     - ``notbuf_x1_coupling`` on the cell as specified. The later CS pulse
+       of the pipeline study is a different remedy (it rises later, not
+       earlier).
+   * - C1
+     - A three-stage chain stops with "Timestep too small" at the energy
+       deck's tolerances, whatever the method, step or source type.
+     - high
+     - Each stage after the first enters at its own first idle quarter (PC
+       at 0 V and CS high until then), so no latch starts balanced on a high
+       PC. CS edges are raised-cosine steps in eight straight pieces. The
+       chain deck uses abstol = 1e-11 and trtol = 3 with chgtol = 1e-20,
+       reltol = 1e-6 and gear, at a maximum step of 1/2000 of the period,
+       repeated at 1/8000 for nominal runs. At abstol = 1e-15 or 1e-12 runs
+       still stopped at CS edges, because the step after a PWL corner falls
+       to femtoseconds, where C dV/dt turns voltage rounding into more branch
+       current than abstol allows.
+     - The nominal chain runs at both corners and 1, 10, 13.56 and 100 MHz.
+       Its NED floor is 0.0018% (tt) and 0.0031% (ss) at 1 MHz and 0.0065%
+       (tt) and 0.0085% (ss) at 13.56 MHz (runs of ``char/chain.tcl`` by
+       hand on the extracted cell, nominal models, this landing).
+   * - C2
+     - The middle stage's energy is not its own, because the next stage's
+       input devices push charge back through its latch into its PC.
+     - high
+     - The chain's figure is the total energy of every PC and CS source per
+       period, with each stage's share printed beside it.
+     - ``char/chain.tcl`` prints ``stage1_fj`` to ``stage3_fj`` and their
+       total. ``tests/chain_bench.test`` holds the shares to an independent
+       integral of all six sources.
+   * - C3
+     - Twenty passing samples at tt bound the failure rate only below 14%.
+     - high
+     - A signed figure per sample, ``de_pct``, held within 1% at its mean
+       plus or minus three sigma, beside every sample's NED.
+     - Row ``chain_notbuf_x1_de`` (``statistic = "3sigma"``). The slow
+       corner's mismatch samples belong to the pipeline study.
+   * - C4
+     - Width sweeps gave no trend, and a split of the energy by quarter
+       cannot tell residue from leakage.
+     - high
+     - Direct probes: the high rail at the end of each stage's recovery, and
+       the charge through P1, P2 and N3 to N6 of the middle stage during its
+       recovery.
+     - ``residue1_mv`` to ``residue3_mv`` with their Y = 1 minus Y = 0
+       differences, and ``q_p1_fc`` to ``q_n6_fc`` with theirs, printed by
+       every chain run.

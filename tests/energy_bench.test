@@ -169,14 +169,14 @@ set some_names {lisca_energy_3 lisca_energy_4 lisca_energy_5 lisca_energy_6 lisc
 
 test log-1 {a good log gives its print values, not the meas echoes} -body {
     lisca::bench::read_prints [case_log good] $some_names
-} -result [dict create lisca_energy_3 2.711737e-15 lisca_energy_4 2.711394e-15 \
-    lisca_energy_5 2.711729e-15 lisca_energy_6 2.711395e-15 lisca_ipeak_4 4.905149e-5]
+} -result [dict create lisca_energy_3 2.711732e-15 lisca_energy_4 2.711395e-15 \
+    lisca_energy_5 2.711732e-15 lisca_energy_6 2.711398e-15 lisca_ipeak_4 4.905148e-5]
 
 test log-2 {a good log gives every reading of the NOT/BUF plan, by cycle} -body {
     set readings [lisca::energybench::readings $notbuf_plan [case_log good]]
     list [lsort [dict keys $readings]] [dict get $readings y_n] [dict get $readings lowmin]
-} -result {{energy ipeak lowmax lowmin y y_n} {1.199993 -2.247748e-6 -2.247744e-6 1.199993}\
-    {-0.00176572 -0.001850701 -0.0018507 -0.001765725}}
+} -result {{energy ipeak lowmax lowmin residue y y_n} {1.199993 -2.24776e-6 -2.247719e-6 1.199993}\
+    {-0.001765714 -0.0018507 -0.001850695 -0.001765699}}
 
 test log-3 {a log without one print line fails, though meas echoed it} -body {
     lisca::bench::read_prints [case_log no_measure] $some_names
@@ -188,7 +188,7 @@ test log-4 {a nan value fails} -body {
 
 test log-5 {a garbled value fails} -body {
     lisca::bench::read_prints [case_log garbled] $some_names
-} -returnCodes error -match glob -result {*garbled.log: lisca_energy_3 is "2.711737000000000e-1x"}
+} -returnCodes error -match glob -result {*garbled.log: lisca_energy_3 is "2.711732000000000e-1x"}
 
 test log-6 {a name printed twice fails} -body {
     lisca::bench::read_prints [case_log twice] $some_names
@@ -299,7 +299,8 @@ proc hand_readings {energies args} {
         y      {0 1.2 1.2 0} \
         y_n    {1.2 0 0 1.2} \
         lowmax {6e-6 6e-6 6e-6 6e-6} \
-        lowmin {-1.8e-3 -1.9e-3 -1.9e-3 -1.8e-3}] [dict create {*}$args]
+        lowmin {-1.8e-3 -1.9e-3 -1.9e-3 -1.8e-3} \
+        residue {0.375 0.5 0.5 0.375}] [dict create {*}$args]
 }
 
 set wide [hand_readings {2.70e-15 2.72e-15 2.71e-15 2.73e-15}]
@@ -331,7 +332,24 @@ test figures-3 {per-transition energies of the quarter-step run, by name} -body 
 test figures-4 {figure names in report order} -body {
     dict keys [lisca::energybench::figures $notbuf_plan $wide $narrow $vdd]
 } -result {eav_fj emax_fj emin_fj ned_pct nsd_pct ned_step_pct swing_pct low_peak_mv\
-    ipeak_ua ipeak_spread_pct e00_fj e01_fj e11_fj e10_fj}
+    ipeak_ua ipeak_spread_pct residue_mv residue_d_mv solver_setting e00_fj e01_fj e11_fj e10_fj}
+
+test figures-5 {residue figures: the mean, and Y = 1 cycles less Y = 0 cycles} -body {
+    set figures [lisca::energybench::figures $notbuf_plan $wide $narrow $vdd]
+    list [dict get $figures residue_mv] [dict get $figures residue_d_mv]
+} -result {437.5 125.0}
+
+test figures-6 {the residue difference changes sign with the rails} -body {
+    set swapped [hand_readings {2.710e-15 2.715e-15 2.712e-15 2.713e-15} residue {0.5 0.375 0.375 0.5}]
+    dict get [lisca::energybench::figures $notbuf_plan $wide $swapped $vdd] residue_d_mv
+} -result -125.0
+
+test figures-7 {the residue difference needs both outputs and numbers} -body {
+    list [catch {lisca::energybench::difference {1 2} {1 1}} one] $one \
+        [catch {lisca::energybench::difference {1 x} {0 1}} two] $two \
+        [catch {lisca::energybench::difference {1 2 3} {0 1}} three] $three
+} -result {1 {no value in group 0} 1 {value "x" is not a number} 1 {need one group for each value}}
+
 
 # Limits of a spec row, read from signoff/lisca.limits.toml
 proc spec_limits {name} {
@@ -426,7 +444,7 @@ proc rc_readings {ratio divisor} {
         period   $period \
         cload_ff $cload_ff \
         divisor  $divisor \
-        options  $lisca::energybench::energy_options \
+        settings $lisca::energybench::energy_settings \
         shape    [dict get $rc_shapes $ratio] \
         plan     $notbuf_plan]
     lisca::energybench::simulate $run [file join $work rc_${ratio}_step$divisor]
@@ -512,7 +530,7 @@ proc switch_swing {ports folder} {
         period   $period \
         cload_ff $cload_ff \
         divisor  [lindex $lisca::energybench::divisors 0] \
-        options  $lisca::energybench::energy_options \
+        settings $lisca::energybench::energy_settings \
         shape    [lisca::bench::shape] \
         plan     $notbuf_plan]
     set readings [lisca::energybench::simulate $run [file join $work $folder]]
@@ -561,6 +579,69 @@ test coupling-2 {the report's low_peak_mv is the 1/1000 run's} -body {
     lassign [once notbuf notbuf_measure] base fine figures
     expr {[dict get $figures low_peak_mv] == [lindex [coupling_mv] 1]}
 } -result 1
+
+
+# solver settings
+#
+# A stub stands in for ngspice: it fails the first attempts as the list
+# given says and writes a log that read_prints accepts otherwise.
+proc stub_settings {outcomes} {
+    global work
+    set ::stub_outcomes $outcomes
+    rename lisca::bench::run lisca::bench::real_run
+    proc lisca::bench::run {folder} {
+        set outcome [lindex $::stub_outcomes 0]
+        set ::stub_outcomes [lrange $::stub_outcomes 1 end]
+        switch -- $outcome {
+            timestep {
+                return -code error -errorcode {LISCA TIMESTEP} "ngspice failed in $folder: Timestep too small"
+            }
+            other {
+                return -code error -errorcode {LISCA NGSPICE} "ngspice failed in $folder: no such model"
+            }
+        }
+        return [file join $folder ngspice.log]
+    }
+    set folder [file join $work settings]
+    set code [catch {lisca::bench::run_settings $folder {first second third} \
+        [list apply {{setting} {return "* deck with $setting"}}] test} result options]
+    rename lisca::bench::run {}
+    rename lisca::bench::real_run lisca::bench::run
+    return -options $options $result
+}
+
+test settings-1 {the first setting that runs is taken, and its number given} -body {
+    lassign [stub_settings {ok}] log attempt
+    list [file tail [file dirname $log]] $attempt
+} -result {attempt1 1}
+
+test settings-2 {"Timestep too small" moves on to the next setting} -body {
+    lassign [stub_settings {timestep timestep ok}] log attempt
+    list [file tail [file dirname $log]] $attempt \
+        [lisca::bench::read_file [file join [file dirname $log] deck.cir]]
+} -result {attempt3 3 {* deck with third}}
+
+test settings-3 {any other failure stops at once} -body {
+    stub_settings {other ok}
+} -returnCodes error -match glob -result {ngspice failed in */attempt1: no such model}
+
+test settings-4 {every setting stopping fails, naming each} -body {
+    stub_settings {timestep timestep timestep}
+} -returnCodes error -match glob -result {every solver setting stopped with "Timestep too small" in *setting 1: *setting 2: *setting 3: *}
+
+test settings-5 {a real log that ends in "Timestep too small" gives the error code} -body {
+    set folder [file join $work timestep_log]
+    file delete -force $folder
+    file mkdir $folder
+    lisca::bench::write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    lisca::bench::write_file [file join $folder deck.cir] [join {
+        "* a source shorted by another stops the run"
+        "V1 a 0 PWL(0 0 1n 1)"
+        "V2 a 0 PWL(0 1 1n 0)"
+        ".control" "tran 1p 1n" ".endc" ".end"} \n]
+    catch {lisca::bench::run $folder} message options
+    expr {[dict get $options -errorcode] eq {LISCA TIMESTEP} ? "timestep" : [dict get $options -errorcode]}
+} -result timestep
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

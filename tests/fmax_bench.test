@@ -200,7 +200,7 @@ proc tight_misses {freq_mhz} {
     global light_run work
     set run $light_run
     dict set run period [expr {1e-6 / $freq_mhz}]
-    dict set run options $lisca::energybench::energy_options
+    dict set run settings $lisca::energybench::energy_settings
     dict set run divisor [tcl::mathfunc::max {*}$lisca::energybench::divisors]
     set readings [lisca::energybench::simulate $run \
         [file join $work tight [format %.6gMHz $freq_mhz]]]

@@ -24,7 +24,7 @@ where `--samples` draws that many mismatch samples with fixed seeds. Each run le
 
 | cell | kind | function | state |
 |---|---|---|---|
-| `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS, energy and fmax rows met at both corners; the mismatch row misses (see `signoff/pending`) |
+| `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS, energy, fmax and nominal chain rows met at both corners; the mismatch rows miss (see `signoff/pending`) |
 | `lisca_endcap` | slice | none, well and substrate ties | drawn, clean in the kit's DRC and LVS |
 
 Every cell, specification row and fault that is not built yet is listed in `signoff/pending`.
@@ -54,7 +54,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line o
 | `tech/lisca_draw.tcl` | Magic drawing helpers for the slice scripts |
 | `tech/check_template.tcl` | our check of the template's pin rules on each slice's LEF |
 | `cells/NAME/` | schematic (`.spice`), Magic script (`.tcl`), Verilog model (`.v`) and LEF |
-| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench and the datasheet generator |
+| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), the three-stage chain (`chain.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench and the datasheet generator |
 | `signoff/` | `lisca.toml`, the locked `lisca.limits.toml`, `pending` |
 | `tests/` | tcltest suites; `cases/` own inputs, `faults/` deliberate test bugs |
 | `doc/` | the specification and the design review |
