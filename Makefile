@@ -13,7 +13,7 @@ LEF   := $(CELLS:%=build/lef/%.lef)
 VIEWS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 TEMPLATE := tech/lisca_template.tcl tech/lisca_draw.tcl
 
-.PHONY: all cells views extract test unit template signoff datasheets pending clean
+.PHONY: all cells views extract test unit template signoff repeat datasheets pending clean
 
 all: cells extract
 
@@ -49,6 +49,11 @@ template: $(LEF)
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
+# the worst chain sample of each frequency in the last sign-off run, again at
+# a quarter of its step
+repeat:
+	$(TCLSH) char/chain.tcl -repeat lisca_notbuf_x1 build/signoff/lisca
+
 # datasheets from the figures of the last sign-off run
 datasheets:
 	$(TCLSH) char/datasheet.tcl build/signoff/lisca
@@ -62,6 +67,7 @@ test: cells
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory template || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory repeat || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo; cat tests/MISSES.md; \
 	exit $$status

@@ -2,6 +2,7 @@
 # Three-stage chain bench of one adiabatic cell: usage tclsh char/chain.tcl CELL
 
 package require Tcl 8.6
+package require csv
 
 namespace eval lisca::chainbench {
     variable here [file dirname [file normalize [info script]]]
@@ -366,9 +367,96 @@ proc lisca::chainbench::measure {run folder} {
     return [figures [dict get $run plan] $base $repeat]
 }
 
+# The worst mismatch sample of each frequency in a sign-off run's
+# values.csv, as {where value} by frequency
+proc lisca::chainbench::worst_samples {values_csv row} {
+    set text [lisca::bench::read_file $values_csv]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$values_csv: not a values.csv of signoff"
+    }
+    set worst [dict create]
+    foreach line [lrange $lines 1 end] {
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "$values_csv: cannot read \"$line\""
+        }
+        lassign $fields name where value
+        if {$name ne $row} {
+            continue
+        }
+        if {![regexp {freq_mhz=(\S+) sample (\d+)$} $where -> frequency sample]} {
+            error "$values_csv: $row at \"$where\" is no mismatch sample"
+        }
+        if {![lisca::bench::is_number $value]} {
+            error "$values_csv: $row at \"$where\" is \"$value\""
+        }
+        if {![dict exists $worst $frequency] || $value > [lindex [dict get $worst $frequency] 1]} {
+            dict set worst $frequency [list $where $value]
+        }
+    }
+    if {![dict size $worst]} {
+        error "$values_csv: no sample of $row"
+    }
+    return $worst
+}
+
+# A .param of a signoff header
+proc lisca::chainbench::header_param {header name} {
+    if {![regexp -line "^\\.param $name=(\\S+)\\s*\$" [lisca::bench::read_file $header] -> value]
+            || ![lisca::bench::is_number $value]} {
+        error "$header gives no $name"
+    }
+    return $value
+}
+
+# Runs the worst sample of each frequency of a sign-off run again at a
+# quarter of its step, in a folder beside the sample's own, and prints both
+# NEDs.  The sample keeps its header, so it keeps its seed, and its own run
+# at the base step is read from its log.
+proc lisca::chainbench::repeat_worst {cell run_folder} {
+    variable divisors
+    set bench [file join $run_folder spec chain_[string map {lisca_ ""} $cell]]
+    set worst [worst_samples [file join $run_folder spec values.csv] \
+        chain_[string map {lisca_ ""} $cell]_ned_mismatch]
+    set lines {}
+    foreach frequency [lsort -real [dict keys $worst]] {
+        lassign [dict get $worst $frequency] where value
+        set sample [file join $bench [string map {" " _ = _} $where]]
+        set header [file join $sample header.spice]
+        set ::env(SIGNOFF_HEADER) $header
+        set ::env(SIGNOFF_NETLIST) [file join $sample cells.spice]
+        foreach name {vdd freq_mhz cload_ff} {
+            set ::env(SIGNOFF_[string toupper $name]) [header_param $header $name]
+        }
+        set run [signoff_run $cell]
+        lassign $divisors coarse fine
+        set attempts [lsort -dictionary [glob -nocomplain -directory [file join $sample step$coarse] attempt*]]
+        if {![llength $attempts]} {
+            error "$sample holds no run at 1/$coarse"
+        }
+        set base [readings [dict get $run plan] [file join [lindex $attempts end] ngspice.log]]
+        dict set run divisor $fine
+        set repeat [simulate $run [file join $sample repeat$fine]]
+        set figures [figures [dict get $run plan] $base $repeat]
+        set ned_base [lisca::energy::ned_pct [dict get $base energy]]
+        set ned_fine [lisca::energy::ned_pct [dict get $repeat energy]]
+        if {abs($ned_base - $value) > 1e-6 * abs($value)} {
+            error "$sample: its log gives NED $ned_base, values.csv $value"
+        }
+        lappend lines [format "worst sample at %s: ned_pct %.6g at 1/%d and %.6g at 1/%d of the\
+            period, ned_step_pct %.6g" $where $ned_base $coarse $ned_fine $fine \
+            [dict get $figures ned_step_pct]]
+    }
+    return [join $lines \n]
+}
+
 proc lisca::chainbench::main {arguments} {
+    if {[llength $arguments] == 3 && [lindex $arguments 0] eq "-repeat"} {
+        puts [repeat_worst [lindex $arguments 1] [lindex $arguments 2]]
+        return
+    }
     if {[llength $arguments] != 1} {
-        error "usage: tclsh char/chain.tcl CELL"
+        error "usage: tclsh char/chain.tcl CELL, or tclsh char/chain.tcl -repeat CELL RUN_FOLDER"
     }
     set folder [lisca::bench::path_setting DIR]
     set run [signoff_run [lindex $arguments 0]]

@@ -3,6 +3,7 @@
 
 package require Tcl 8.6
 package require json
+package require csv
 
 namespace eval lisca::datasheet {
     variable here [file dirname [file normalize [info script]]]
@@ -270,15 +271,17 @@ proc lisca::datasheet::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split [string trimright $line \r] ,]
-        if {[llength $fields] != 5 || [string first \" $line] >= 0 || "" in $fields} {
+        # a "where" with a statistic holds a comma and comes quoted
+        if {[catch {csv::split [string trimright $line \r]} fields]
+                || [llength $fields] != 5 || "" in $fields} {
             error "$path line $number is garbled: \"$line\""
         }
         lassign $fields row where value unit netlist
         if {![lisca::bench::is_number $value]} {
             error "$path line $number: $row at $where is \"$value\", not a number"
         }
-        if {[dict exists $seen $row $where]} {
+        # a statistic row (", 3sigma of 20 samples") gives its low and high end
+        if {[dict exists $seen $row $where] && ![string match "*, *" $where]} {
             error "$path line $number: $row at $where is given twice"
         }
         dict set seen $row $where 1

@@ -89,7 +89,11 @@ Findings
        signoff's spec check, and a budget of 35 core-minutes of ngspice.
      - Measured at each landing. For the slice template and first cells,
        ``.ci/run`` on a clean clone took 26 s on 8 cores and 33 s pinned to
-       2 cores, with no energy bench yet.
+       2 cores, with no energy bench yet. With the energy and fmax benches it
+       took 135 s on 8 cores (commit e673549), and with the chain bench
+       559 s on 8 cores (commit 19fc271, see C5). One energy run with its
+       quarter-step repeat takes 9.3 to 10.2 core-seconds and one fmax
+       search 7.7 to 8.0 core-seconds on the extracted NOT/BUF.
    * - R6
      - A symmetric RC fixture draws the same energy every cycle, so as a NED
        floor it reads zero and cannot see the cell's own integration error.
@@ -203,17 +207,17 @@ A second review of the architecture raised three more cases.
      - Ordinary device mismatch between the two halves of a cell may push NED
        past the 1.0% limit, and the benches, on nominal devices, cannot see
        it.
-     - Still open, and listed. A schematic probe of ``lisca_notbuf_x1`` at
-       the typical corner and 1 MHz (``char/mismatch_probe.tcl -seeds 20
-       -scale 1``) gave NED from 0.12% to 4.83% over 20 mismatch samples,
-       13 of them over 1.0%, against 0.0017% on nominal devices. The energy
-       step follows the P1 to P2 threshold difference, as the case said.
-       Wider devices help slowly: four times the widths leaves 6 of 20 over
-       1.0%, and sixteen times meets NED on all 20 at an Eav of 30 fJ, twice
-       the Eav limit (Mismatch study of the NOT/BUF energy balance). The row
-       ``notbuf_x1_ned_mismatch`` holds every sample to the limit and stands
-       in ``signoff/pending`` until the cell is changed so that the recovery
-       residue no longer rests on the P1 to P2 match.
+     - Still open, and listed. On the extracted cell alone at tt, the sign-off
+       run of the chain landing gives NED from 0.12% to 5.84% over 20
+       mismatch samples at 1 MHz, 17 of them over 1.0%, and a chain of three
+       stages puts all 20 over (Mismatch study of the NOT/BUF energy
+       balance). The energy step follows the recovery residue, which follows
+       the P1 to P2 threshold difference, as the case said, and in the chain
+       the leakage of N3 to N6 in recovery adds to it. An earlier schematic
+       probe found that uniform widening meets the limit only at sixteen
+       times the widths, at twice the Eav limit. The rows
+       ``notbuf_x1_ned_mismatch``, ``chain_notbuf_x1_de`` and
+       ``chain_notbuf_x1_ned_mismatch`` stand in ``signoff/pending``.
 
 Review of the pipeline and mismatch change
 ------------------------------------------
@@ -309,3 +313,26 @@ answers most of them, and its rows are in ``signoff/lisca.toml``.
      - ``residue1_mv`` to ``residue3_mv`` with their Y = 1 minus Y = 0
        differences, and ``q_p1_fc`` to ``q_n6_fc`` with theirs, printed by
        every chain run.
+   * - C5
+     - The chain was missing from the budget. A schematic chain sample with
+       its quarter-step repeat took 51 core-seconds, so 22 runs at four
+       frequencies would have used the whole ngspice budget.
+     - high
+     - The chain has its own line in the budget. Only nominal runs are
+       repeated at a quarter step, and the ngspice budget is 70
+       core-minutes.
+     - Measured at this landing on the extracted chain, one thread a run,
+       eight runs at a time on 8 cores. A nominal run with its repeat (1/2000
+       and 1/8000 of the period) took 120, 127, 119 and 137 core-seconds at
+       tt and 132, 120, 127 and 129 at ss (1, 10, 13.56 and 100 MHz). A
+       mismatch sample at 1/2000 alone took about 40 core-seconds (tt,
+       13.56 MHz). One sign-off run therefore spends about 17 core-minutes
+       on the eight nominal chain runs and 27 on the 40 samples, 44 in all,
+       which is over the 25 core-minutes planned for the chain. The whole
+       spec check took 54 core-minutes of ngspice and Tcl in a run by hand
+       (7.4 minutes on 8 cores), within the 70 core-minutes of ngspice.
+       ``.ci/run`` on a clean clone of commit 19fc271 took 559 s (9.3
+       minutes) on this machine's 8 cores. On 2 cores the spec check alone
+       would take about 27 minutes, which leaves the 60 minutes of the CI
+       budget, but the chain's own line is missed, and the quarter-step
+       repeat of each frequency's worst sample is not run yet.

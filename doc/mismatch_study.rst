@@ -2,182 +2,161 @@ Mismatch study of the NOT/BUF energy balance
 ============================================
 
 ``lisca_notbuf_x1`` draws the same energy for Y = 1 and Y = 0 because its
-two halves are matched device for device. With identical devices the schematic gives a
-NED of 0.002%. A review comment held that ordinary device mismatch breaks
-this balance. In recovery both inputs are low, so the high rail returns its
-charge only through its latch PMOS (P1 for Y, P2 for Y_N) and stops near
-\|Vtp\|, about 0.4 V. That residue is lost in the next idle quarter. If P1 and
-P2 differ by 10 mV in threshold, the loss differs between Y = 1 and Y = 0 by
-C V dV = 10 fF x 0.4 V x 10 mV = 0.04 fJ, which is 1.3% of a 3 fJ mean. We
-checked this case by simulation with the kit's mismatch models.
+two halves are matched device for device. With identical devices the
+extracted cell gives a NED of 0.02% or less at both corners and all four
+frequencies, and a chain of three extracted stages gives 0.05% or less. Real
+devices are not identical, and two effects then move the energy with the
+data.
 
-Every figure here comes from the schematic netlist with ideal sources, not
-from extracted layout.
+The first is the recovery residue. In recovery both inputs are low, so the
+high rail returns its charge only through its latch PMOS (P1 for Y, P2 for
+Y_N) and stops near \|Vtp\|, about 0.37 V at tt and 1 MHz. That residue is
+lost in the next idle quarter. If P1 and P2 differ by 10 mV in threshold,
+the loss differs between Y = 1 and Y = 0 by about C V dV = 10 fF x 0.4 V x
+10 mV = 0.04 fJ, which is 1.3% of a 3 fJ mean.
 
-The bench
----------
+The second shows only in a pipeline. The stage before shares its rails in
+its own idle quarter, which is this stage's recovery, so both inputs of this
+stage sit near 0.25 V while its PC is still high. The devices on the false
+input then conduct below threshold, N3 or N4 from PC into the low rail and
+N5 or N6 from the high rail to GND, and their current follows each device's
+own threshold.
 
-The deck follows the energy bench of the architecture (Lisca architecture,
-section Characterisation of the adiabatic cells). PC is a trapezoid of four
-equal quarters: idle at 0 V, a ramp to VDD in evaluate, VDD in hold and a
-ramp back to 0 V in recover. CS rises at the start of idle with 50 ps edges
-and has fallen 2% of the period before PC starts to rise, so it is high for
-23% of the period. The true input rail ramps up in the idle quarter, stays
-high through evaluate, ramps down in hold and is 0 V in recover. The other
-input rail stays at 0 V. Each output rail carries 10 fF to GND, VNW is at
-VDD and GND at 0 V.
+The kit's mismatch models draw every device on its own with ``agauss``: a
+threshold shift and a mobility factor whose sigma falls as 1/sqrt(W L), and
+absolute shifts of W (4 nm) and L (2 nm). At W = 0.5 um and L = 0.13 um the
+threshold sigma is 8.6 mV for a PMOS and 15.3 mV for an NMOS, so the P1 to P2
+difference has a sigma of 12.2 mV. Sample N is drawn with ``.option seed=N``,
+which signoff writes into every sample's header.
 
-Two settling cycles (values 1, 0) are followed by the de Bruijn order 0, 0, 1,
-1, 0, so the last four cycles cover the transitions 0->0, 0->1, 1->1 and 1->0.
-The energy of a cycle is the integral of -(v(PC) i(PC) + v(CS) i(CS)) from the
-start of idle to the end of recovery. The minus sign counts the energy drawn
-from the sources, and the nominal run gives a positive Eav of 2.59 fJ. NED and
-NSD over the four transitions come from ``char/energy_math.tcl``.
+How it is measured
+------------------
 
-The deck sets chgtol = 1e-20, abstol = 1e-15, vntol = 1e-9 and reltol = 1e-6
-with a maximum step of 1/250 of the period. Every sample is run again at
-1/1000 of the period. The tables give the larger NED and NSD of the two runs,
-and ``ned_step_pct`` is the difference of the two NEDs.
+Both benches run on the netlist that ``signoff extract`` writes, and both
+print the direct probes beside the energy figures.
 
-Mismatch samples use the ``mos_tt_mismatch`` section of the kit's lv corner
-library, and the nominal run uses ``mos_tt``. The kit draws every device on
-its own with ``agauss``: a threshold shift ``delvto`` and a mobility factor
-``factuo`` whose sigma falls as 1/sqrt(W L), and absolute shifts of W (4 nm)
-and L (2 nm) that do not. At W = 0.5 um and L = 0.13 um the threshold sigma is
-8.6 mV for a PMOS and 15.3 mV for an NMOS, so the P1 to P2 difference has a
-sigma of 12.2 mV. The 10 mV of the review comment is an ordinary sample.
+``energy_notbuf_x1`` (``char/energy.tcl``)
+   One cell from ideal sources, inputs at 0 V through recovery. It prints
+   ``residue_mv``, the true rail at the end of recovery, and
+   ``residue_d_mv``, its mean over Y = 1 cycles less its mean over Y = 0
+   cycles.
 
-Seeds
-~~~~~
+``chain_notbuf_x1`` (``char/chain.tcl``)
+   Three cells a quarter period apart, the first from ideal sources in a de
+   Bruijn order of order 3, each rail loaded with 10 fF beside the next
+   stage's inputs. The figure is the total PC and CS energy of the chain per
+   period, over the eight windows of three bits. ``de_pct`` is
+   (E(Y = 1) - E(Y = 0)) / Eav with the windows grouped by the value that the
+   middle stage evaluates. For each stage it prints the high rail at the end
+   of its recovery, and for the middle stage the charge through P1, P2 and
+   N3 to N6 during its recovery, counted out of the rail. Each probe comes
+   with its Y = 1 less Y = 0 difference (``residue2_d_mv``, ``q_n4_d_fc``
+   and so on).
 
-Sample N is drawn with ``.option seed=N`` in its deck, for N = 1 to 20. Note
-that ``set rndseed=N`` in ``.spiceinit`` does not fix the ``agauss`` draws in
-ngspice 45: two runs with the same ``rndseed`` drew different thresholds. The
-script prints ``$rndseed`` from every run and stops if it differs from N. It
-also stops unless
+The sample figures below come from the sign-off run of this landing
+(``signoff run signoff/lisca.toml``, rows ``notbuf_x1_ned_mismatch``,
+``chain_notbuf_x1_de`` and ``chain_notbuf_x1_ned_mismatch``, 20 samples of
+``mos_tt_mismatch`` at 1 and 13.56 MHz, 10 fF a rail). The same runs can be
+made alone with
 
-* both step runs of every sample show the same device parameters,
-* seed 1, run a second time, gives identical energies and parameters,
-* the 20 seeds give 20 different sets of parameters and no ``delvto`` is zero.
+::
 
-Every set below passed these checks. Because the draws depend only on the
-seed and the device order, sample N has the same normalised draw at every
-width scale, so the sets can be compared sample by sample.
+   signoff sim signoff/lisca.toml energy_notbuf_x1 --corner typ_1p20V_25C --samples 20
+   signoff sim signoff/lisca.toml chain_notbuf_x1 --corner typ_1p20V_25C --samples 20
 
-Runs
-~~~~
-
-All runs are at tt, 1.2 V and 25 °C. ``-scale`` multiplies every device width
-in a copy of the cell written into each run folder, and the 10 fF loads stay.
-Each mismatch set is 41 ngspice runs (20 samples at two steps and the repeat
-of seed 1). Every run has its own folder under ``build/study/mismatch/``
-with its own ``.spiceinit`` and one thread, and at most two ran at a time.
-
-=====================================================================  ==================  ====
-Command                                                                Set                 Runs
-=====================================================================  ==================  ====
-``tclsh char/mismatch_probe.tcl -nominal -jobs 2``                     nominal, x1, 1 MHz  2
-``tclsh char/mismatch_probe.tcl -seeds 20 -scale 1 -jobs 2``           x1, 1 MHz           41
-``tclsh char/mismatch_probe.tcl -seeds 20 -scale 2 -jobs 2``           x2, 1 MHz           41
-``tclsh char/mismatch_probe.tcl -seeds 20 -scale 4 -jobs 2``           x4, 1 MHz           41
-``tclsh char/mismatch_probe.tcl -seeds 20 -scale 8 -jobs 2``           x8, 1 MHz           41
-``tclsh char/mismatch_probe.tcl -seeds 20 -scale 16 -jobs 2``          x16, 1 MHz          41
-``tclsh char/mismatch_probe.tcl -seeds 20 -scale 1 -freq 10 -jobs 2``  x1, 10 MHz          41
-=====================================================================  ==================  ====
-
-The two runs of one sample took 2.8 core-seconds at the 1/250 step and 4.3
-core-seconds at 1/1000 (the seed 1 decks of the x1 set at 1 MHz, timed with
-``/usr/bin/time``), so a set of 41 runs costs about 2.5 core-minutes. Each
-set writes its per-sample table to ``samples.csv`` in its folder.
+and their logs stay under ``build/signoff/``. The correlations in the last
+table were computed from the 20 sample logs of each set, outside the
+benches.
 
 Results
 -------
 
-The nominal run (x1, 1 MHz) gives Eav = 2.594 fJ, NED = 0.0017%,
-NSD = 0.0007% and ``ned_step_pct`` = 0.0008. The residue left on the high
-rail at the end of recovery is 370 mV.
+=============  =======  ==========================  ==========  ===========================
+Bench          f (MHz)  NED min / median / max (%)  NED > 1.0%  de_pct mean, three sigma (%)
+=============  =======  ==========================  ==========  ===========================
+one cell       1        0.12 / 1.81 / 5.84          17 of 20
+one cell       13.56    0.08 / 1.85 / 5.60          15 of 20
+chain          1        1.53 / 5.84 / 10.33         20 of 20    0.75, -11.89 to 13.38
+chain          13.56    0.43 / 2.62 / 4.00          18 of 20    0.36, -4.78 to 5.51
+=============  =======  ==========================  ==========  ===========================
 
-Each row below summarises the 20 samples of one set. The last column is the
-largest ``ned_step_pct`` in the set.
+The nominal chain draws 7.87 fJ a period at tt and 1 MHz (1.94, 2.66 and
+3.41 fJ for the three stages in the samples' mean), so a de_pct of 1% is
+about 80 aJ.
 
-=====  =======  ================  ==========================  ==========  ==========================  ==========  ========
-Scale  f (MHz)  Eav (fJ)          NED min / median / max (%)  NED > 1.0%  NSD min / median / max (%)  NSD > 0.5%  Step (%)
-=====  =======  ================  ==========================  ==========  ==========================  ==========  ========
-x1     1        2.535 to 2.648    0.124 / 1.574 / 4.834       13 of 20    0.052 / 0.670 / 2.178       12 of 20    0.013
-x2     1        4.215 to 4.323    0.137 / 0.829 / 2.786       8 of 20     0.053 / 0.323 / 1.161       8 of 20     0.016
-x4     1        7.767 to 7.890    0.026 / 0.551 / 1.657       6 of 20     0.011 / 0.250 / 0.683       6 of 20     0.012
-x8     1        15.131 to 15.305  0.139 / 0.370 / 1.188       4 of 20     0.061 / 0.159 / 0.504       1 of 20     0.014
-x16    1        30.289 to 30.629  0.129 / 0.358 / 0.924       0 of 20     0.058 / 0.146 / 0.399       0 of 20     0.013
-x1     10       3.137 to 3.276    0.098 / 1.724 / 4.860       12 of 20    0.042 / 0.763 / 2.248       12 of 20    0.005
-=====  =======  ================  ==========================  ==========  ==========================  ==========  ========
+In the one-cell bench the residue difference carries the whole imbalance.
+Its spread over the samples is 9.8 mV (sigma), from -25.8 to 13.7 mV at
+1 MHz, and the energy difference between Y = 1 and Y = 0 cycles follows it
+with a correlation of 0.985 at 1 MHz and 0.991 at 13.56 MHz.
 
-The step repeat moves NED by at most 0.016 percentage points, far below the
-spread between samples.
+In the chain the residue is only part of it. The correlation of each probe
+difference with ``de_pct`` over the 20 samples:
 
-The mechanism
-~~~~~~~~~~~~~
+=====================  =========  ===========  ===============================
+Probe difference       1 MHz      13.56 MHz    Spread at 1 MHz (sigma)
+=====================  =========  ===========  ===============================
+``residue1_d_mv``      0.56       0.75         9.8 mV
+``residue2_d_mv``      0.22       0.44         8.9 mV
+``residue3_d_mv``      0.10       0.20         10.1 mV
+``q_p1_d_fc``          -0.07      -0.26        0.18 fC of 13.2 fC
+``q_p2_d_fc``          -0.54      -0.52        0.12 fC of 13.3 fC
+``q_n3_d_fc``          -0.37      -0.14        0.17 fC of 0.44 fC
+``q_n4_d_fc``          -0.81      -0.66        0.19 fC of 0.42 fC
+``q_n5_d_fc``          0.05       0.20         0.12 fC of 0.37 fC
+``q_n6_d_fc``          0.41       0.43         0.11 fC of 0.31 fC
+=====================  =========  ===========  ===============================
 
-At x1 the cycles split by the value they evaluate. Between the cycles that
-evaluate Y = 1 and those that evaluate Y = 0 the energy differs by up to
-112 aJ, while two cycles that evaluate the same value after different
-predecessors differ by at most 17 aJ (columns ``e00_fj`` to ``e10_fj`` of the
-x1 set). That is what the review comment predicts, because a cycle's own
-recovery leaves the residue that the energy integral never gets back. At x16
-the two differences are of the same order (up to 240 aJ and 68 aJ).
+The probe that follows ``de_pct`` most closely is the charge that N4 lets
+from PC into the low rail Y_N in the middle stage's recovery of a Y = 1
+window (0.42 fC a window on average, 0.15 to 0.99 fC across samples). That
+is the pipeline leakage above. At 1 MHz it correlates more closely with
+``de_pct`` than any stage's residue does, and the residue of the first
+stage, whose recovery falls into the same window, comes next. At 13.56 MHz
+the leakage lasts a shorter time (N3 and N4 carry under a third of their
+1 MHz charge) and the chain's spread falls from 4.2% to 1.7% (sigma of
+de_pct), while the one-cell spread of (E(Y = 1) - E(Y = 0)) / Eav, which is
+all residue, stays at 2.2% and 2.1%.
 
-The script fits, over the 20 samples of a set, the residue difference
-(high rail after Y = 1 minus high rail after Y = 0) against the P1 minus P2
-threshold draw, and the energy difference (Y = 1 cycles minus Y = 0 cycles)
-against the residue difference.
+Earlier schematic probe
+-----------------------
 
-=====  =======  ==============  ===========  =================  ===========
-Scale  f (MHz)  Residue on dVt  Correlation  Energy on residue  Correlation
-=====  =======  ==============  ===========  =================  ===========
-x1     1        0.825 mV/mV     0.994        5.6 aJ/mV          0.975
-x2     1        0.828 mV/mV     0.987        6.9 aJ/mV          0.939
-x4     1        0.827 mV/mV     0.973        9.6 aJ/mV          0.852
-x8     1        0.823 mV/mV     0.949        15.4 aJ/mV         0.701
-x16    1        0.818 mV/mV     0.906        26.6 aJ/mV         0.528
-x1     10       0.839 mV/mV     0.993        6.8 aJ/mV          0.989
-=====  =======  ==============  ===========  =================  ===========
+Before these benches existed, a schematic probe script (``char/mismatch_probe.tcl``,
+removed after commit e673549, where it can still be read) ran the one-cell
+deck on the schematic at tt with every device width scaled. Its figures, on
+the schematic and not the layout:
 
-At x1 the residue is 361 to 378 mV at 1 MHz and 433 to 451 mV at 10 MHz,
-where the PMOS has less time to pull the rail down. A 10 mV P1 to P2
-difference moves the residue by 8.2 mV and the energy by about 46 aJ, which
-is 1.8% of Eav. The review comment's 1.3% is therefore low rather than high.
-The slope of 5.6 aJ/mV at a residue of 0.37 V corresponds to about 15 fF on
-the rail, because the rail carries the device capacitance as well as the
-10 fF load.
+=====  =======  ================  ==========================  ==========
+Scale  f (MHz)  Eav (fJ)          NED min / median / max (%)  NED > 1.0%
+=====  =======  ================  ==========================  ==========
+x1     1        2.535 to 2.648    0.124 / 1.574 / 4.834       13 of 20
+x2     1        4.215 to 4.323    0.137 / 0.829 / 2.786       8 of 20
+x4     1        7.767 to 7.890    0.026 / 0.551 / 1.657       6 of 20
+x8     1        15.131 to 15.305  0.139 / 0.370 / 1.188       4 of 20
+x16    1        30.289 to 30.629  0.129 / 0.358 / 0.924       0 of 20
+x1     10       3.137 to 3.276    0.098 / 1.724 / 4.860       12 of 20
+=====  =======  ================  ==========================  ==========
+
+It also fitted the residue difference against the P1 to P2 threshold draw,
+at 0.825 mV per mV (correlation 0.994 at x1, 1 MHz), and the energy
+difference against the residue difference at 5.6 aJ per mV. Only x16 kept
+all 20 samples under 1.0%, at twice the Eav limit, so uniform widening is no
+answer within the limits. The width study on the chain belongs to the
+pipeline study.
 
 Conclusion
 ----------
 
-The review comment holds for the schematic. With the kit's mismatch models
-at tt and 1 MHz, 13 of the 20 samples exceed the specification's NED limit of
-1.0% (Lisca specification, section Limits by cell), with a median of 1.57%
-and a worst case of 4.83%, and 12 exceed the NSD limit of 0.5%. At 10 MHz the
-picture is the same (12 of 20). The cause is the one named in the comment:
-the residue of the high rail follows the P1 to P2 threshold difference, and
-the energy follows the residue.
+The cell as specified misses the NED limit under mismatch, alone and far
+more in a pipeline. The one-cell bench sees only the residue term (17 of 20
+samples over 1.0% at 1 MHz). The chain, which is what an attacker sees,
+adds the leakage of N3 to N6 in recovery and puts every sample at 1 MHz over
+the limit, with a three-sigma band of de_pct about 13 times the ±1% allowed.
+The rows ``notbuf_x1_ned_mismatch``, ``chain_notbuf_x1_de`` and
+``chain_notbuf_x1_ned_mismatch`` stand in ``signoff/pending`` with these
+figures. Remedies that change the gate or its clocking are studied beside
+the cell as specified and are not adopted here.
 
-Wider devices help only slowly. Four times the widths still leaves 6 of 20
-samples above 1.0%. Sixteen times the widths is the first scale we tried at
-which all 20 samples meet NED ≤ 1.0% (worst 0.92%) and NSD ≤ 0.5%, but its Eav
-of 30 fJ is twice the specification's Eav limit of 14.4 fJ, and x8 already
-exceeds it at 15.2 fJ. So none of the scales we tried meets the NED limit
-for all 20 samples within the Eav limit. Since x8 still has 4 samples above
-1.0%, a scale between x4 and x8 is unlikely to do so either, although we did
-not run one. From x8 to x16 the median NED stays near 0.36%, and the energy
-difference no longer follows the residue (correlation 0.53 at x16). This
-points to a second mismatch term that shrinks more slowly with width than
-the threshold draw. The kit's absolute 2 nm length draw is one candidate, but
-this study did not isolate it.
-
-Twenty samples cannot show a high yield. Even 0 failures in 20 only bounds
-the failure rate below 14% at 95% confidence. A yield target needs either
-many more samples or a change to the cell that keeps the residue out of the
-balance, so that the NED no longer rests on the P1 to P2 match.
-
-We did not run the slow corner, 13.56 or 100 MHz, other width ratios than
-uniform scaling (for example wider P1 and P2 alone, or longer L), the cell
-driven by a real preceding stage, or any extracted layout.
+Twenty samples bound a failure rate only below 14% at 95% confidence when
+all pass, so even a clean set of 20 would not show a high yield. The slow
+corner's mismatch samples (``mos_ss_mismatch``) were not run here, because
+signoff draws samples at the typical corner only.

@@ -472,6 +472,48 @@ test cell-1 {tt, 13.56 MHz: the middle stage's share is within 5% of the cell be
     return 1
 } -result 1
 
+
+# worst samples of a sign-off run
+proc repeat_case {name} {
+    global root
+    file join $root tests cases chain repeat $name
+}
+
+test worst-1 {the largest sample of each frequency, wherever it stands} -body {
+    lisca::chainbench::worst_samples [repeat_case values.csv] chain_notbuf_x1_ned_mismatch
+} -result [dict create \
+    1 {{typ_1p20V_25C cload_ff=10 freq_mhz=1 sample 2} 7.25} \
+    13.56 {{typ_1p20V_25C cload_ff=10 freq_mhz=13.56 sample 1} 3.5}]
+
+test worst-2 {a quoted statistic row is read and passed over} -body {
+    dict size [lisca::chainbench::worst_samples [repeat_case values.csv] chain_notbuf_x1_ned_mismatch]
+} -result 2
+
+test worst-3 {a row of the nominal runs is no sample and fails} -body {
+    lisca::chainbench::worst_samples [repeat_case values.csv] chain_notbuf_x1_ned
+} -returnCodes error -match glob -result {*chain_notbuf_x1_ned at "typ_1p20V_25C cload_ff=10 freq_mhz=1" is no mismatch sample}
+
+test worst-4 {a garbled value fails} -body {
+    lisca::chainbench::worst_samples [repeat_case garbled.csv] chain_notbuf_x1_ned_mismatch
+} -returnCodes error -match glob -result {*is "7.2x"}
+
+test worst-5 {a short line fails} -body {
+    lisca::chainbench::worst_samples [repeat_case short.csv] chain_notbuf_x1_ned_mismatch
+} -returnCodes error -match glob -result {*short.csv: cannot read *}
+
+test worst-6 {no sample at all fails} -body {
+    lisca::chainbench::worst_samples [repeat_case no_samples.csv] chain_notbuf_x1_ned_mismatch
+} -returnCodes error -match glob -result {*no sample of chain_notbuf_x1_ned_mismatch}
+
+test worst-7 {a missing values.csv fails} -body {
+    lisca::chainbench::worst_samples [repeat_case none.csv] chain_notbuf_x1_ned_mismatch
+} -returnCodes error -match glob -result {*none.csv is missing}
+
+test worst-8 {header parameters are read, and a missing one fails} -body {
+    list [lisca::chainbench::header_param [repeat_case header.spice] freq_mhz] \
+        [catch {lisca::chainbench::header_param [repeat_case header.spice] temp} message] $message
+} -result [list 13.56 1 "[repeat_case header.spice] gives no temp"]
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed

@@ -25,3 +25,13 @@ unit = "%"
 about = "energy spread over all transitions, on every mismatch sample"
 at = {freq_mhz = 1, cload_ff = 10}
 samples = 3
+
+[[spec]]
+name = "chain_notbuf_x1_de"
+figure = "chain_notbuf_x1.de_pct"
+min = -1.0
+max = 1.0
+unit = "%"
+at = {freq_mhz = [1, 13.56], cload_ff = 10}
+samples = 20
+statistic = "3sigma"
