@@ -8,7 +8,7 @@ namespace eval lisca::bench {
 
     # Four equal quarters.  CS rises at the start of idle and has finished
     # falling 2% of the period before PC rises.
-    variable quarters [dict create idle 0.25 evaluate 0.25 hold 0.25 recover 0.25 cs_high 0.23]
+    variable quarters [dict create idle 0.25 evaluate 0.25 hold 0.25 recover 0.25 cs_rise 0 cs_high 0.23]
 
     # sharp CS edges: 50 ps, or 0.5% of the period where that is shorter
     variable cs_edge_s    50e-12
@@ -133,6 +133,38 @@ proc lisca::bench::instance {name cell ports nodes} {
     return [join $words]
 }
 
+# Command line of a bench: CELL, with -as OTHER to take the bench
+# description of another cell, and -cs-rise SHARE to let CS rise that share
+# of the period after the start of idle
+proc lisca::bench::command_line {arguments usage} {
+    set settings [dict create as "" cs_rise 0]
+    while {[llength $arguments] > 1} {
+        set arguments [lassign $arguments name value]
+        switch -- $name {
+            -as {
+                dict set settings as $value
+            }
+            -cs-rise {
+                if {![is_number $value]} {
+                    error $usage
+                }
+                dict set settings cs_rise [scan $value %g]
+            }
+            default {
+                error $usage
+            }
+        }
+    }
+    if {[llength $arguments] != 1 || [string match -* [lindex $arguments 0]]} {
+        error $usage
+    }
+    dict set settings cell [lindex $arguments 0]
+    if {[dict get $settings as] eq ""} {
+        dict set settings as [lindex $arguments 0]
+    }
+    return $settings
+}
+
 # De Bruijn sequence of order n over k symbols, as a cycle (Lyndon words)
 proc lisca::bench::debruijn {k n} {
     if {$k < 2 || $n < 1} {
@@ -182,7 +214,7 @@ proc lisca::bench::cs_edge {period} {
 }
 
 # A period's shape: idle, evaluate, hold and recover as shares of the
-# period, and how long CS is high from the start of idle
+# period, and when CS starts to rise and has fallen, from the start of idle
 proc lisca::bench::shape {args} {
     variable quarters
     set shape [dict merge $quarters $args]
@@ -195,6 +227,9 @@ proc lisca::bench::shape {args} {
     }
     if {[dict get $shape cs_high] >= [dict get $shape idle]} {
         error "CS must fall before the end of idle"
+    }
+    if {[dict get $shape cs_rise] < 0 || [dict get $shape cs_rise] >= [dict get $shape cs_high]} {
+        error "CS must rise in idle before it falls"
     }
     return $shape
 }
@@ -210,8 +245,16 @@ proc lisca::bench::trapezoid_points {shape} {
 
 proc lisca::bench::cs_points {shape period} {
     set edge [expr {[cs_edge $period] / $period}]
+    set rise [dict get $shape cs_rise]
     set high [dict get $shape cs_high]
-    return [list 0 0 $edge 1 [expr {$high - $edge}] 1 $high 0 1 0]
+    if {$rise + $edge > $high - $edge} {
+        error "CS edges of [cs_edge $period] s leave no time high"
+    }
+    set points [list 0 0]
+    if {$rise > 0} {
+        lappend points $rise 0
+    }
+    return [concat $points [list [expr {$rise + $edge}] 1 [expr {$high - $edge}] 1 $high 0 1 0]]
 }
 
 # mid-hold and the start of hold, as shares of the period
@@ -293,7 +336,7 @@ proc lisca::bench::pc_level {shape vdd period shift time} {
 }
 
 proc lisca::bench::cs_level {shape vdd period shift time} {
-    if {$shift > 0 && $time <= $shift * $period + [cs_edge $period]} {
+    if {$shift > 0 && $time <= ($shift + [dict get $shape cs_rise]) * $period + [cs_edge $period]} {
         return $vdd
     }
     expr {$vdd * [wave_level [cs_points $shape $period] $period $shift $time]}

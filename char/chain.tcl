@@ -126,7 +126,8 @@ proc lisca::chainbench::measure_names {plan} {
         for {set stage 1} {$stage <= $stages} {incr stage} {
             lappend names lisca_pc${stage}_$window lisca_cs${stage}_$window lisca_residue${stage}_$window
         }
-        lappend names lisca_all_$window
+        lappend names lisca_all_$window lisca_high2_$window lisca_low2_$window \
+            lisca_lowmax2_$window lisca_lowmin2_$window
         foreach probe [dict keys $probes] {
             lappend names lisca_q_[string tolower $probe]_$window
         }
@@ -229,6 +230,19 @@ proc lisca::chainbench::deck {run setting} {
                 at=[lisca::bench::time_text [expr {$at * $period}]]"
         }
 
+        # the middle stage's rails at its mid-hold, and its low rail through
+        # its hold and recovery
+        set value [lindex $bits $window]
+        set high [expr {$value ? "y2" : "y2_n"}]
+        set low [expr {$value ? "y2_n" : "y2"}]
+        set middle_hold [lisca::bench::time_text [expr {($window + 0.875) * $period}]]
+        set hold_start [lisca::bench::time_text [expr {($window + 0.75) * $period}]]
+        lappend lines \
+            "meas tran lisca_high2_$window find v($high) at=$middle_hold" \
+            "meas tran lisca_low2_$window find v($low) at=$middle_hold" \
+            "meas tran lisca_lowmax2_$window max v($low) from=$hold_start to=$end" \
+            "meas tran lisca_lowmin2_$window min v($low) from=$hold_start to=$end"
+
         set recovery [lisca::bench::time_text [expr {($window + 1) * $period}]]
         foreach probe [dict keys $probes] {
             lappend lines "meas tran lisca_q_[string tolower $probe]_$window integ\
@@ -265,6 +279,9 @@ proc lisca::chainbench::readings {plan log} {
         }
         dict lappend result energy $total
         dict lappend result all [dict get $values lisca_all_$window]
+        foreach key {high2 low2 lowmax2 lowmin2} {
+            dict lappend result $key [dict get $values lisca_${key}_$window]
+        }
         foreach probe [dict keys $probes] {
             set key q_[string tolower $probe]
             dict lappend result $key [dict get $values lisca_${key}_$window]
@@ -315,6 +332,12 @@ proc lisca::chainbench::figures {plan base {fine {}}} {
         dict set figures stage${stage}_fj [expr {[mean [dict get $last stage$stage]] * 1e15}]
     }
 
+    # the middle stage's worst swing and its low rail's extreme
+    set swings [lmap high [dict get $last high2] low [dict get $last low2] {expr {$high - $low}}]
+    dict set figures swing_mv [expr {1e3 * [tcl::mathfunc::min {*}$swings]}]
+    dict set figures low_peak_mv [expr {1e3 * [lisca::energybench::low_peak \
+        [dict get $last lowmax2] [dict get $last lowmin2]]}]
+
     # residues: stage 3 recovers the bit before the window's
     set windows [dict get $plan windows]
     foreach stage {1 2 3} offset {0 0 -1} {
@@ -335,8 +358,9 @@ proc lisca::chainbench::figures {plan base {fine {}}} {
     return $figures
 }
 
-proc lisca::chainbench::signoff_run {cell} {
+proc lisca::chainbench::signoff_run {line} {
     variable settings
+    set cell [dict get $line cell]
     set netlist [lisca::bench::path_setting NETLIST]
     return [dict create \
         cell     $cell \
@@ -348,7 +372,7 @@ proc lisca::chainbench::signoff_run {cell} {
         period   [expr {1e-6 / [lisca::bench::setting FREQ_MHZ]}] \
         cload_ff [lisca::bench::setting CLOAD_FF] \
         settings $settings \
-        shape    [lisca::bench::shape] \
+        shape    [lisca::bench::shape cs_rise [dict get $line cs_rise]] \
         plan     [plan]]
 }
 
@@ -428,7 +452,7 @@ proc lisca::chainbench::repeat_worst {cell run_folder} {
         foreach name {vdd freq_mhz cload_ff} {
             set ::env(SIGNOFF_[string toupper $name]) [header_param $header $name]
         }
-        set run [signoff_run $cell]
+        set run [signoff_run [lisca::bench::command_line $cell usage]]
         lassign $divisors coarse fine
         set attempts [lsort -dictionary [glob -nocomplain -directory [file join $sample step$coarse] attempt*]]
         if {![llength $attempts]} {
@@ -455,12 +479,10 @@ proc lisca::chainbench::main {arguments} {
         puts [repeat_worst [lindex $arguments 1] [lindex $arguments 2]]
         return
     }
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh char/chain.tcl CELL, or tclsh char/chain.tcl -repeat CELL RUN_FOLDER"
-    }
+    set line [lisca::bench::command_line $arguments \
+        "usage: tclsh char/chain.tcl ?-cs-rise SHARE? CELL, or tclsh char/chain.tcl -repeat CELL RUN_FOLDER"]
     set folder [lisca::bench::path_setting DIR]
-    set run [signoff_run [lindex $arguments 0]]
-    puts [lisca::bench::report [measure $run $folder]]
+    puts [lisca::bench::report [measure [signoff_run $line] $folder]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

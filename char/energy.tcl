@@ -315,9 +315,11 @@ proc lisca::energybench::attempt_of {readings} {
     expr {[dict exists $readings attempt] ? [dict get $readings attempt] : 1}
 }
 
-# Settings from signoff's environment, for one cell
-proc lisca::energybench::signoff_run {cell kind} {
-    set info [cell_info $cell]
+# Settings from signoff's environment, for one cell.  `line` is the command
+# line as lisca::bench::command_line reads it.
+proc lisca::energybench::signoff_run {line kind} {
+    set cell [dict get $line cell]
+    set info [cell_info [dict get $line as]]
     set netlist [lisca::bench::path_setting NETLIST]
     return [dict create \
         kind     $kind \
@@ -327,7 +329,7 @@ proc lisca::energybench::signoff_run {cell kind} {
         netlist  $netlist \
         vdd      [lisca::bench::setting VDD] \
         cload_ff [lisca::bench::setting CLOAD_FF] \
-        shape    [lisca::bench::shape] \
+        shape    [lisca::bench::shape cs_rise [dict get $line cs_rise]] \
         plan     [plan [dict get $info inputs] [dict get $info function]]]
 }
 
@@ -345,10 +347,9 @@ proc lisca::energybench::measure {run folder} {
 }
 
 proc lisca::energybench::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh char/energy.tcl CELL"
-    }
-    set run [signoff_run [lindex $arguments 0] energy]
+    set line [lisca::bench::command_line $arguments \
+        "usage: tclsh char/energy.tcl ?-as CELL? ?-cs-rise SHARE? CELL"]
+    set run [signoff_run $line energy]
     dict set run period [expr {1e-6 / [lisca::bench::setting FREQ_MHZ]}]
     set folder [lisca::bench::path_setting DIR]
     lassign [measure $run $folder] base fine figures

@@ -80,10 +80,9 @@ proc lisca::fmaxbench::search {run folder} {
 }
 
 proc lisca::fmaxbench::main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh char/fmax.tcl CELL"
-    }
-    set run [lisca::energybench::signoff_run [lindex $arguments 0] fmax]
+    set line [lisca::bench::command_line $arguments \
+        "usage: tclsh char/fmax.tcl ?-as CELL? ?-cs-rise SHARE? CELL"]
+    set run [lisca::energybench::signoff_run $line fmax]
     lassign [search $run [lisca::bench::path_setting DIR]] pass fail
     puts [lisca::bench::report [dict create fmax_mhz $pass fail_mhz $fail]]
 }

@@ -61,7 +61,7 @@ proc signoff_env {load_ff} {
 proc chain_run {} {
     global cload_ff
     signoff_env $cload_ff
-    set run [lisca::chainbench::signoff_run lisca_notbuf_x1]
+    set run [lisca::chainbench::signoff_run [lisca::bench::command_line lisca_notbuf_x1 usage]]
     dict set run divisor [lindex $lisca::chainbench::divisors 0]
     return $run
 }
@@ -126,7 +126,11 @@ proc hand_readings {units {attempt 1}} {
         residue2 [lrepeat [llength $units] 0.45] \
         residue3 [lrepeat [llength $units] 0.45] \
         energy [lmap multiple $units {expr {$multiple * $unit}}] \
-        all [lmap multiple $units {expr {$multiple * $unit}}]]
+        all [lmap multiple $units {expr {$multiple * $unit}}] \
+        high2 [lrepeat [llength $units] 1.2] \
+        low2 [lrepeat [llength $units] 0.0] \
+        lowmax2 [lrepeat [llength $units] 0.001] \
+        lowmin2 [lrepeat [llength $units] -0.002]]
     foreach key {q_p1 q_p2 q_n3 q_n4 q_n5 q_n6} {
         dict set readings $key $flat
     }
@@ -289,7 +293,7 @@ test log-1 {a good log gives eight readings of each kind, the integral of all so
     list [dict keys $readings] [lsort -unique [lmap key [dict keys $readings] {
         llength [dict get $readings $key]
     }]] [lmap value [dict get $readings all] {format %.7g $value}]
-} -result {{stage1 residue1 stage2 residue2 stage3 residue3 energy all q_p1 q_p2 q_n3 q_n4 q_n5 q_n6}\
+} -result {{stage1 residue1 stage2 residue2 stage3 residue3 energy all high2 low2 lowmax2 lowmin2 q_p1 q_p2 q_n3 q_n4 q_n5 q_n6}\
     8 {9.454688e-15 9.454727e-15 9.454097e-15 9.454136e-15 9.454094e-15 9.454709e-15 9.454737e-15\
     9.454087e-15}}
 
@@ -307,7 +311,7 @@ test log-4 {the whole log of a run stopped by "Timestep too small" fails} -body 
 
 test log-5 {a garbled value fails} -body {
     lisca::chainbench::readings $plan [case_log garbled]
-} -returnCodes error -match glob -result {*garbled.log: lisca_all_7 is "9.4540940000000x0e-15"}
+} -returnCodes error -match glob -result {*garbled.log: lisca_all_7 is "9.4540940x0000000e-15"}
 
 # stage shares against the integral of all sources
 set share_limit 1e-19
@@ -448,7 +452,7 @@ proc cell_run {} {
     global work netlist freq_mhz cload_ff
     set load [format %.9g [expr {$cload_ff + [wiring_ff $netlist lisca_notbuf_x1 A]}]]
     signoff_env $load
-    set run [lisca::energybench::signoff_run lisca_notbuf_x1 energy]
+    set run [lisca::energybench::signoff_run [lisca::bench::command_line lisca_notbuf_x1 usage] energy]
     dict set run period [expr {1e-6 / $freq_mhz}]
     lassign [lisca::energybench::measure $run [file join $work cell_13.56MHz_${load}fF]] base fine figures
     return $figures
@@ -513,6 +517,47 @@ test worst-8 {header parameters are read, and a missing one fails} -body {
     list [lisca::chainbench::header_param [repeat_case header.spice] freq_mhz] \
         [catch {lisca::chainbench::header_param [repeat_case header.spice] temp} message] $message
 } -result [list 13.56 1 "[repeat_case header.spice] gives no temp"]
+
+
+test middle-1 {the middle stage's worst swing and its low rail's extreme, in mV} -body {
+    set base [hand_readings {8 8 8 8 8 8 8 8}]
+    dict set base high2 {1.2 1.2 1.1 1.2 1.2 1.2 1.2 1.2}
+    dict set base low2 {0 0 0.05 0 0 0 0 0}
+    dict set base lowmax2 {0.001 0.003 0.001 0.001 0.001 0.001 0.001 0.001}
+    dict set base lowmin2 {-0.002 -0.002 -0.002 -0.002 -0.002 -0.004 -0.002 -0.002}
+    set figures [lisca::chainbench::figures $plan $base]
+    list [format %.6g [dict get $figures swing_mv]] [format %.6g [dict get $figures low_peak_mv]]
+} -result {1050 -4}
+
+test middle-2 {a positive low-rail peak wins when it is the larger} -body {
+    set base [hand_readings {8 8 8 8 8 8 8 8}]
+    dict set base lowmax2 {0.001 0.005 0.001 0.001 0.001 0.001 0.001 0.001}
+    format %.6g [dict get [lisca::chainbench::figures $plan $base] low_peak_mv]
+} -result 5
+
+test options-1 {bench command lines} -body {
+    list [lisca::bench::command_line {-cs-rise 0.12 lisca_notbuf_x1} usage] \
+        [lisca::bench::command_line {-as lisca_notbuf_x1 study_notbuf_pd} usage] \
+        [catch {lisca::bench::command_line {-cs-rise late lisca_notbuf_x1} usage} one] $one \
+        [catch {lisca::bench::command_line {-speed 2 lisca_notbuf_x1} usage} two] $two \
+        [catch {lisca::bench::command_line {} usage} three] $three
+} -result [list {as lisca_notbuf_x1 cs_rise 0.12 cell lisca_notbuf_x1} \
+    {as lisca_notbuf_x1 cs_rise 0 cell study_notbuf_pd} 1 usage 1 usage 1 usage]
+
+test options-2 {a later CS rise moves only the rising edge} -body {
+    list [lisca::bench::cs_points [lisca::bench::shape] 1e-6] \
+        [lisca::bench::cs_points [lisca::bench::shape cs_rise 0.125] 1e-6]
+} -result [list {0 0 5e-5 1 0.22995000000000002 1 0.23 0 1 0} \
+    {0 0 0.125 0 0.12505 1 0.22995000000000002 1 0.23 0 1 0}]
+
+test options-3 {a CS rise at or after its fall fails} -body {
+    list [catch {lisca::bench::shape cs_rise 0.23} one] $one [catch {lisca::bench::shape cs_rise -0.01} two] $two
+} -result {1 {CS must rise in idle before it falls} 1 {CS must rise in idle before it falls}}
+
+
+test study-1 {the pipeline study's configuration reads} -body {
+    exec signoff validate [file join $root study pipeline pipeline.toml]
+} -match glob -result {*are valid*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -558,7 +558,7 @@ proc notbuf_measure {} {
     set env(SIGNOFF_HEADER) $tt_header
     set env(SIGNOFF_VDD) $vdd
     set env(SIGNOFF_CLOAD_FF) $cload_ff
-    set run [lisca::energybench::signoff_run lisca_notbuf_x1 energy]
+    set run [lisca::energybench::signoff_run [lisca::bench::command_line lisca_notbuf_x1 usage] energy]
     dict set run period 1e-6
     lisca::energybench::measure $run [file join $work notbuf_tt_1MHz]
 }

@@ -179,7 +179,7 @@ proc notbuf_run {} {
     set env(SIGNOFF_HEADER) $header
     set env(SIGNOFF_VDD) $vdd
     set env(SIGNOFF_CLOAD_FF) 10
-    lisca::energybench::signoff_run lisca_notbuf_x1 fmax
+    lisca::energybench::signoff_run [lisca::bench::command_line lisca_notbuf_x1 usage] fmax
 }
 
 # A search runs once; its result, or its error, goes to every test that reads it

@@ -56,5 +56,6 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line o
 | `cells/NAME/` | schematic (`.spice`), Magic script (`.tcl`), Verilog model (`.v`) and LEF |
 | `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), the three-stage chain (`chain.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench and the datasheet generator |
 | `signoff/` | `lisca.toml`, the locked `lisca.limits.toml`, `pending` |
+| `study/pipeline/` | schematic variants of NOT/BUF and the configuration of the pipeline study, run with `signoff sim` only |
 | `tests/` | tcltest suites; `cases/` own inputs, `faults/` deliberate test bugs |
-| `doc/` | the specification and the design review |
+| `doc/` | the specification, the design review, the mismatch study and the pipeline study |
