@@ -152,14 +152,7 @@ proc lisca::datasheet::toml_value {text indexName} {
         }
         while 1 {
             toml_skip $text index 0
-            set key [toml_key $text index]
-            toml_skip $text index 0
-            if {[string index $text $index] ne "="} {
-                error "bad inline table at line [line_of $text $index]"
-            }
-            incr index
-            toml_skip $text index 0
-            dict set table $key [toml_value $text index]
+            toml_pair $text index table
             toml_skip $text index 0
             set char [string index $text $index]
             incr index
@@ -183,6 +176,19 @@ proc lisca::datasheet::toml_value {text indexName} {
 }
 
 # A list of {kind header table}, kind being root, table or array.
+# key = value, into the table
+proc lisca::datasheet::toml_pair {text indexName tableName} {
+    upvar 1 $indexName index $tableName table
+    set key [toml_key $text index]
+    toml_skip $text index 0
+    if {[string index $text $index] ne "="} {
+        error "no = after $key at line [line_of $text $index]"
+    }
+    incr index
+    toml_skip $text index 0
+    dict set table $key [toml_value $text index]
+}
+
 proc lisca::datasheet::parse_toml {text} {
     set sections {}
     set kind root
@@ -203,14 +209,7 @@ proc lisca::datasheet::parse_toml {text} {
             lassign [list table [string range $text {*}$name] [dict create]] kind header table
             set index [expr {[lindex $range 1] + 1}]
         } else {
-            set key [toml_key $text index]
-            toml_skip $text index 0
-            if {[string index $text $index] ne "="} {
-                error "no = after $key at line [line_of $text $index]"
-            }
-            incr index
-            toml_skip $text index 0
-            dict set table $key [toml_value $text index]
+            toml_pair $text index table
         }
         toml_skip $text index 0
         if {$index < [string length $text] && [string index $text $index] ne "\n"} {

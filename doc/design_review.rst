@@ -329,8 +329,9 @@ answers most of them, and its rows are in ``signoff/lisca.toml``.
        13.56 MHz). One sign-off run therefore spends about 17 core-minutes
        on the eight nominal chain runs and 27 on the 40 samples, 44 in all,
        which is over the 25 core-minutes planned for the chain. The whole
-       spec check took 54 core-minutes of ngspice and Tcl in a run by hand
-       (7.4 minutes on 8 cores), within the 70 core-minutes of ngspice.
+       spec check took 54 core-minutes of ngspice and Tcl in one run of
+       ``signoff run signoff/lisca.toml --only spec`` (7.4 minutes on 8
+       cores), within the 70 core-minutes of ngspice.
        ``.ci/run`` on a clean clone of commit 19fc271 took 559 s (9.3
        minutes) on this machine's 8 cores. On 2 cores the spec check alone
        would take about 27 minutes, which leaves the 60 minutes of the CI

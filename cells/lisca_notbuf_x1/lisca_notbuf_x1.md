@@ -28,8 +28,8 @@ Every figure below comes from the sign-off run in `build/signoff/lisca`, whose b
 | verdict | OPEN |
 | release run | no |
 | checks run | lock (pass), drc (pass), abutment (n/a), lvs (pass), pex (pass), lef (pass), original (pass), routed (n/a), logic (pass), liberty (n/a), arcs (n/a), spec (open), rebuilt (pass), goals (n/a), faults (pass) |
-| layout | `build/gds/lisca_notbuf_x1.gds`, sha256 fa51ab6d3efa |
-| work tree | c79cfe3, with uncommitted changes |
+| layout | `build/gds/lisca_notbuf_x1.gds`, sha256 7ec46ce34551 |
+| work tree | 188d844 |
 
 The work tree is the one in which this sheet was written, not necessarily the one of the run.
 
