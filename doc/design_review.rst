@@ -333,7 +333,11 @@ answers most of them, and its rows are in ``signoff/lisca.toml``.
        ``signoff run signoff/lisca.toml --only spec`` (7.4 minutes on 8
        cores), within the 70 core-minutes of ngspice.
        ``.ci/run`` on a clean clone of commit 19fc271 took 559 s (9.3
-       minutes) on this machine's 8 cores. On 2 cores the spec check alone
+       minutes) on this machine's 8 cores. ``make repeat``, part of
+       ``make test`` since commit 4004233, runs the worst sample of each
+       frequency again at 1/8000 of the period (10.3285% against 10.3305%
+       at 1 MHz, 3.9992% against 4.0008% at 13.56 MHz) and adds about 160 s
+       in series, so ``.ci/run`` on a clean clone of commit 4a456f6 took
+       787 s (13.1 minutes) on 8 cores. On 2 cores the spec check alone
        would take about 27 minutes, which leaves the 60 minutes of the CI
-       budget, but the chain's own line is missed, and the quarter-step
-       repeat of each frequency's worst sample is not run yet.
+       budget, but the chain's own line is missed.
