@@ -99,25 +99,47 @@ proc lisca::bench::spiceinit {generator} {
     return [join $lines \n]
 }
 
-# Port order of a subcircuit in a netlist file
-proc lisca::bench::ports {netlist cell} {
-    set text [read_file $netlist]
-    # continuation lines join the .subckt line
+# A subcircuit of a netlist text, continuation lines joined: its port list
+# (upper case) and its body lines
+proc lisca::bench::subcircuit {text cell} {
     regsub -all {\n\+} $text " " text
+    set ports {}
+    set body {}
+    set inside 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]
-                && [string equal -nocase $name $cell]} {
-            set ports {}
-            foreach word $rest {
-                if {[string match *=* $word]} {
-                    break
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            set inside [string equal -nocase $name $cell]
+            if {$inside} {
+                set found 1
+                foreach word $rest {
+                    if {[string match *=* $word]} {
+                        break
+                    }
+                    lappend ports [string toupper $word]
                 }
-                lappend ports [string toupper $word]
             }
-            return $ports
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend body $line
         }
     }
-    error "$netlist has no subcircuit $cell"
+    if {![info exists found]} {
+        error "no subcircuit $cell"
+    }
+    return [list $ports $body]
+}
+
+# Port order of a subcircuit in a netlist file
+proc lisca::bench::ports {netlist cell} {
+    if {[catch {subcircuit [read_file $netlist] $cell} result]} {
+        error "$netlist has $result"
+    }
+    return [lindex $result 0]
 }
 
 # Instance line with each port tied to the node that the dict gives

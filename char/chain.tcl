@@ -17,8 +17,8 @@ namespace eval lisca::chainbench {
     # rounding of the node voltages into more branch current than abstol
     # allows, and every smaller step makes that worse.  abstol 1e-11 runs,
     # and trtol 3 brings the nominal NED at 1/2000 of the period from 0.011%
-    # to 0.003% (ss, 1 MHz).  Two of 40 mismatch samples still stopped with
-    # the first setting and ran with the second.
+    # to 0.003% (ss, 1 MHz).  One of 40 mismatch samples in a sign-off run
+    # still stopped with the first setting and ran with the second.
     variable settings {
         {options "method=gear chgtol=1e-20 abstol=1e-11 vntol=1e-9 reltol=1e-6 trtol=3" first_step 1}
         {options "method=gear chgtol=1e-20 abstol=1e-11 vntol=1e-9 reltol=1e-6" first_step 1}
@@ -68,19 +68,10 @@ proc lisca::chainbench::middle_value {plan window} {
 # Device lines of a subcircuit, as {name nets model} with the nets in
 # netlist order (drain gate source bulk for a MOS)
 proc lisca::chainbench::devices {text cell} {
-    regsub -all {\n\+} $text " " text
-    set inside 0
+    lassign [lisca::bench::subcircuit $text $cell] ports body
     set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set inside [string equal -nocase $name $cell]
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {$inside && [regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\M} \
+    foreach line $body {
+        if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\M} \
                 $line -> name drain gate source bulk model]} {
             lappend found [list $name [string toupper [list $drain $gate $source $bulk]] \
                 [string tolower $model]]
@@ -89,10 +80,21 @@ proc lisca::chainbench::devices {text cell} {
     return $found
 }
 
+# The bit that a stage recovers inside window k, and the end of that
+# recovery in periods.  Stage s runs (s - 1) quarters behind the first, and
+# the window is the middle stage's period, from k + 1/4 to k + 5/4.
+proc lisca::chainbench::recovery {stage window} {
+    set shift [expr {($stage - 1) * 0.25}]
+    set cycle [expr {int(floor($window + 0.25 - $shift))}]
+    return [list $cycle [expr {$cycle + 1 + $shift}]]
+}
+
 # The probed devices of the cell, by probe
 proc lisca::chainbench::probe_devices {netlist cell} {
     variable probes
-    set devices [devices [lisca::bench::read_file $netlist] $cell]
+    if {[catch {devices [lisca::bench::read_file $netlist] $cell} devices]} {
+        error "$netlist has $devices"
+    }
     set found [dict create]
     dict for {probe description} $probes {
         lassign $description kind gate rail other
@@ -223,8 +225,8 @@ proc lisca::chainbench::deck {run setting} {
         lappend lines "meas tran lisca_all_$window integ lisca_pall from=$start to=$end"
 
         # the high rail of each stage at the end of its recovery inside the window
-        foreach stage {1 2 3} cycle [list $window $window [expr {$window - 1}]] \
-                at [list [expr {$window + 1}] [expr {$window + 1.25}] [expr {$window + 0.5}]] {
+        for {set stage 1} {$stage <= $stages} {incr stage} {
+            lassign [recovery $stage $window] cycle at
             set rail [expr {[lindex $bits $cycle] ? "y$stage" : "y${stage}_n"}]
             lappend lines "meas tran lisca_residue${stage}_$window find v($rail)\
                 at=[lisca::bench::time_text [expr {$at * $period}]]"
@@ -290,10 +292,6 @@ proc lisca::chainbench::readings {plan log} {
     return $result
 }
 
-proc lisca::chainbench::mean {values} {
-    expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
-}
-
 # (E(Y = 1) - E(Y = 0)) / Eav in %, the periods grouped by the value that the
 # middle stage evaluates
 proc lisca::chainbench::de_pct {energies groups} {
@@ -329,7 +327,7 @@ proc lisca::chainbench::figures {plan base {fine {}}} {
         dict set figures ned_step_pct [expr {abs([lindex $neds 0] - [lindex $neds 1])}]
     }
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        dict set figures stage${stage}_fj [expr {[mean [dict get $last stage$stage]] * 1e15}]
+        dict set figures stage${stage}_fj [expr {[lisca::energy::eav [dict get $last stage$stage]] * 1e15}]
     }
 
     # the middle stage's worst swing and its low rail's extreme
@@ -338,18 +336,20 @@ proc lisca::chainbench::figures {plan base {fine {}}} {
     dict set figures low_peak_mv [expr {1e3 * [lisca::energybench::low_peak \
         [dict get $last lowmax2] [dict get $last lowmin2]]}]
 
-    # residues: stage 3 recovers the bit before the window's
+    # residues, grouped by the bit each stage recovered
     set windows [dict get $plan windows]
-    foreach stage {1 2 3} offset {0 0 -1} {
+    for {set stage 1} {$stage <= $stages} {incr stage} {
         set values [dict get $last residue$stage]
-        set recovered [lmap window $windows {lindex [dict get $plan bits] $window+$offset}]
-        dict set figures residue${stage}_mv [expr {[mean $values] * 1e3}]
+        set recovered [lmap window $windows {
+            lindex [dict get $plan bits] [lindex [recovery $stage $window] 0]
+        }]
+        dict set figures residue${stage}_mv [expr {[lisca::energy::eav $values] * 1e3}]
         dict set figures residue${stage}_d_mv [expr {[lisca::energybench::difference $values $recovered] * 1e3}]
     }
     foreach probe [dict keys $probes] {
         set key q_[string tolower $probe]
         set values [dict get $last $key]
-        dict set figures ${key}_fc [expr {[mean $values] * 1e15}]
+        dict set figures ${key}_fc [expr {[lisca::energy::eav $values] * 1e15}]
         dict set figures ${key}_d_fc [expr {[lisca::energybench::difference $values $groups] * 1e15}]
     }
     foreach window $windows energy $energies {

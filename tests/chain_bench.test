@@ -261,7 +261,7 @@ test probe-3 {a netlist with N3's gate on A_N fails, describing N3} -body {
 
 test probe-4 {a cell that the netlist does not hold fails} -body {
     lisca::chainbench::probe_devices $netlist lisca_missing_x1
-} -returnCodes error -match glob -result {*: no pmos device with gate Y_N between Y and PC in lisca_missing_x1}
+} -returnCodes error -match glob -result {* has no subcircuit lisca_missing_x1}
 
 # The kit's model gives ids positive whichever way the channel conducts, so
 # the deck takes the direction from the rail against the other channel net.
@@ -558,6 +558,11 @@ test options-3 {a CS rise at or after its fall fails} -body {
 test study-1 {the pipeline study's configuration reads} -body {
     exec signoff validate [file join $root study pipeline pipeline.toml]
 } -match glob -result {*are valid*}
+
+
+test recovery-1 {the bit each stage recovers in window 5, and the end of that recovery} -body {
+    lmap stage {1 2 3} {lisca::chainbench::recovery $stage 5}
+} -result {{5 6.0} {5 6.25} {4 5.5}}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
