@@ -55,6 +55,19 @@ maximum step of 1/200 of the period, and bisects geometrically between 10 MHz
 and 4 GHz in eight steps. Both ends of the range are simulated whenever the
 search leans on them.
 
+The driven bench (``char/driven.tcl``) puts two extracted ``lisca_notbuf_x1``
+cells, driven from ideal sources in the same de Bruijn order, onto A and B
+of a two-input cell on the next phase, with 10 fF on every rail. Its window
+is the drivers' period, which holds the drivers' transition and the cell's
+evaluation of the same input state, so the 16 windows cover every
+transition once. ``driver_ned_pct`` and ``driver_nsd_pct`` are taken over
+the energy of the drivers' PC and CS, and ``ned_pct`` over the total of all
+four sources. It uses the chain bench's solver settings (gear, abstol =
+1e-11, trtol = 3, a step of 1/2000 of the period, repeated at 1/8000 on
+nominal devices), because the energy deck's abstol stops a chain of cells.
+The drivers' netlist is the one that ``make extract`` has ``signoff
+extract`` write.
+
 A row marked *stretch* is computed and printed in every sign-off run but does
 not gate it. Every other row gates.
 

@@ -159,6 +159,75 @@ test plan-2 {Y follows A and A_N is its complement in every cycle} -body {
         [lisca::energybench::measured_outputs $notbuf_plan]
 } -result {1 1 {0 1 1 0}}
 
+# A two-input cell's bench, its output worked out from the rails the
+# bench drives: the cell computes its own function of the pin levels, and
+# the bench reads Y from whichever node the cell's Y pin is wired to
+proc bench_outputs {cell_function bench_cell} {
+    set info [lisca::energybench::cell_info $bench_cell]
+    set exchange [expr {[dict exists $info exchange] && [dict get $info exchange]}]
+    set nodes [lisca::energybench::pin_nodes {A B} $exchange]
+    set plan [lisca::energybench::plan {A B} [dict get $info function]]
+    set out {}
+    foreach cycle [dict get $plan measured] {
+        set level [dict create]
+        foreach rail {A A_N B B_N} {
+            set node [dict get $nodes $rail]
+            set bits [dict get $plan bits]
+            set name [expr {[string match *_n $node]
+                ? "[string toupper [string range $node 0 end-2]]_N" : [string toupper $node]}]
+            dict set level $rail [lindex [dict get $bits $name] $cycle]
+        }
+        set y_pin [expr {[apply $cell_function [dict get $level A] [dict get $level B]] ? 1 : 0}]
+        set y_node [expr {[dict get $nodes Y] eq "y" ? $y_pin : !$y_pin}]
+        lappend out [expr {$y_node == [lindex [dict get $plan outputs] $cycle]}]
+    }
+    lsort -unique $out
+}
+
+test plan-3 {the AND/NAND plan: sixteen transitions once, Y = A & B in every cycle} -body {
+    set info [lisca::energybench::cell_info lisca_andnand_x1]
+    set plan [lisca::energybench::plan {A B} [dict get $info function]]
+    set bits [dict get $plan bits]
+    set names [lmap cycle [dict get $plan measured] {lisca::energybench::transition $plan $cycle}]
+    list [llength [lsort -unique $names]] [lsort -unique [lmap a [dict get $bits A] b [dict get $bits B] \
+        y [dict get $plan outputs] {expr {$y == ($a && $b)}}]]
+} -result {16 1}
+
+test plan-4 {OR/NOR: the AND/NAND cell with every rail pair exchanged gives Y = A | B} -body {
+    bench_outputs {{A B} {expr {$A && $B}}} lisca_ornor_x1
+} -result 1
+
+test plan-5 {the same exchange on an OR cell would miss the OR/NOR plan in some cycle} -body {
+    expr {0 in [bench_outputs {{A B} {expr {$A || $B}}} lisca_ornor_x1]}
+} -result 1
+
+test plan-6 {pins wired straight, and turned round where the description exchanges them} -body {
+    list [lisca::energybench::pin_nodes {A B} 0] [lisca::energybench::pin_nodes {A B} 1]
+} -result {{PC pc CS cs VNW vnw GND 0 A a A_N a_n B b B_N b_n Y y Y_N y_n}\
+    {PC pc CS cs VNW vnw GND 0 A a_n A_N a B b_n B_N b Y y_n Y_N y}}
+
+# The OR/NOR deck: each source drives its own bench rail, and only the
+# cell's pins are turned round
+proc ornor_deck {} {
+    global env root tt_header vdd
+    set env(SIGNOFF_NETLIST) [file join $root cells lisca_andnand_x1 lisca_andnand_x1.spice]
+    set env(SIGNOFF_HEADER) $tt_header
+    set env(SIGNOFF_VDD) $vdd
+    set env(SIGNOFF_CLOAD_FF) 10
+    set line [lisca::bench::command_line {-as lisca_ornor_x1 lisca_andnand_x1} usage]
+    set run [lisca::energybench::signoff_run $line energy]
+    dict set run period 1e-6
+    dict set run divisor 250
+    lisca::energybench::deck $run [lindex $lisca::energybench::energy_settings 0]
+}
+
+test plan-7 {OR/NOR deck: sources on a, a_n, b, b_n as the plan gives them, the cell on the exchanged rails} -body {
+    set text [ornor_deck]
+    list [lmap {line name node} [regexp -all -inline -line {^(V[AB]\S*) (\S+) 0 PWL\($} $text] {
+        list $name $node
+    }] [regexp -inline -line {^XDUT .*$} $text]
+} -result {{{VA a} {VA_N a_n} {VB b} {VB_N b_n}} {{XDUT a_n a b_n b y_n y pc cs vnw 0 lisca_andnand_x1}}}
+
 # log reading
 proc case_log {name} {
     global cases

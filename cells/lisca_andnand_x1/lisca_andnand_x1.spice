@@ -1,0 +1,36 @@
+* lisca_andnand_x1: dual-rail AND/NAND, Y = A & B, one charge-sharing switch
+* The A_N branch of each tree is gated by A_N to one rail and by A to the
+* other, so the two trees look the same from Y and from Y_N.  Every inner
+* node has an off device to the other supply, and then every input state
+* holds two charged inner nodes and eight off devices with the full rail
+* across them.
+
+.subckt lisca_andnand_x1 A A_N B B_N Y Y_N PC CS VNW GND
+* latch
+XP1 Y Y_N PC VNW sg13_lv_pmos w=0.5u l=0.13u
+XP2 Y_N Y PC VNW sg13_lv_pmos w=0.5u l=0.13u
+XN1 Y Y_N GND GND sg13_lv_nmos w=0.5u l=0.13u
+XN2 Y_N Y GND GND sg13_lv_nmos w=0.5u l=0.13u
+* upper tree, PC to the true rail
+XU1 PC A UA GND sg13_lv_nmos w=0.5u l=0.13u
+XU2 PC A_N UAN GND sg13_lv_nmos w=0.5u l=0.13u
+XU3 UA B Y GND sg13_lv_nmos w=0.5u l=0.13u
+XU4 UA B_N Y_N GND sg13_lv_nmos w=0.5u l=0.13u
+XU5 UAN A_N Y_N GND sg13_lv_nmos w=0.5u l=0.13u
+XU6 UAN A Y GND sg13_lv_nmos w=0.5u l=0.13u
+* lower tree, the false rail to GND
+XL1 LA A GND GND sg13_lv_nmos w=0.5u l=0.13u
+XL2 LAN A_N GND GND sg13_lv_nmos w=0.5u l=0.13u
+XL3 Y_N B LA GND sg13_lv_nmos w=0.5u l=0.13u
+XL4 Y B_N LA GND sg13_lv_nmos w=0.5u l=0.13u
+XL5 Y A_N LAN GND sg13_lv_nmos w=0.5u l=0.13u
+XL6 Y_N A LAN GND sg13_lv_nmos w=0.5u l=0.13u
+* off devices, gate on GND: upper inner nodes to GND, lower ones to PC
+XD1 UA GND GND GND sg13_lv_nmos w=0.5u l=0.13u
+XD2 UAN GND GND GND sg13_lv_nmos w=0.5u l=0.13u
+XD3 PC GND LA GND sg13_lv_nmos w=0.5u l=0.13u
+XD4 PC GND LAN GND sg13_lv_nmos w=0.5u l=0.13u
+* N7, one finger in each p-region
+XN7A Y CS Y_N GND sg13_lv_nmos w=0.5u l=0.13u
+XN7B Y_N CS Y GND sg13_lv_nmos w=0.5u l=0.13u
+.ends lisca_andnand_x1
