@@ -7,11 +7,11 @@ TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 CONFIG   := signoff/lisca.toml
 
-CELLS := lisca_notbuf_x1 lisca_endcap
+CELLS := lisca_notbuf_x1 lisca_andnand_x1 lisca_endcap
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)
 VIEWS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
-TEMPLATE := tech/lisca_template.tcl tech/lisca_draw.tcl
+TEMPLATE := tech/lisca_template.tcl tech/lisca_rules.tcl tech/lisca_draw.tcl
 
 .PHONY: all cells views extract test unit template signoff repeat datasheets pending clean
 
@@ -46,7 +46,8 @@ unit: extract
 template: $(LEF)
 	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF)
 
-signoff: cells
+# the driven bench reads the NOT/BUF netlist that extract writes
+signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 
 # the worst chain sample of each frequency in the last sign-off run, again at

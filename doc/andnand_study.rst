@@ -169,3 +169,55 @@ that). The driven bench takes the drivers' energy per drivers' period, so
 the cell's recovery falls into the next window. Widths other than
 0.5 um, other roots (B at the root of one tree) and other pairs of off
 devices were not tried.
+
+The drawn cell
+--------------
+
+``cells/lisca_andnand_x1/lisca_andnand_x1.tcl`` draws SL with the upper
+tree in the lower p-region and the lower tree as its mirror image about
+y = 3.78. The first clean layout gave an extracted NED of 11 to 14%,
+although the schematic gives 0.009%. Three kinds of wiring capacitance had
+to be evened out, and they are worth knowing before the XOR/XNOR cell is
+drawn.
+
+=========================================  ==================================  ===============
+Coupling                                   Why it moves the energy             Weight
+=========================================  ==================================  ===============
+an input rail to PC or CS                  a high input falls in hold while    1.3 to 1.4 aJ
+                                           PC is at VDD                        per aF
+an inner node to a rail or input           a charged inner node is lost in     about 0.34 aJ
+                                           the next idle quarter               per aF
+Y or Y_N to an input                       as the first row                    0.8 to 1.6 aJ
+                                                                               per aF
+=========================================  ==================================  ===============
+
+After the rework the clock couplings of each input pair agree within
+7 aF, and the extracted NED is 0.35 to 0.42% at 1 to 13.56 MHz and 0.70% at
+100 MHz at both corners (sign-off rows ``andnand_x1_ned`` and
+``ornor_x1_ned``).
+
+The drivers see two more kinds, which the cell's own bench cannot see
+because it drives the inputs from ideal sources. The driven bench gave the
+drivers' NED as 3.5 to 4.0% on the first balanced layout.
+
+The first is the coupling between the two input pairs, which run side by
+side. It was C(A, B) = 1137 aF against C(A, B_N) = 620 aF and C(A_N, B_N)
+= 989 aF against C(A_N, B) = 738 aF. A rail that rises while its
+neighbour stays low has to charge that coupling, so the two drivers
+carried 2126 aF of it in states 01 and 10 and 1358 aF in states 00 and 11.
+We took capacitors out of the bench's netlist: with every capacitor on the
+input rails gone the drivers' NED fell from 3.50% to 0.27% (tt,
+13.56 MHz), and with only the inner nodes' capacitors gone it stayed at
+3.41%. Moving B and B_N between the A and A_N bars brought
+C(A, B) + C(A_N, B_N) - C(A, B_N) - C(A_N, B) from 768 aF to 10 aF and
+the drivers' NED to 1.93% (tt, 13.56 MHz).
+
+The second is each input rail's own load to GND and VNW. A driver pays
+about 0.19 aJ per aF of it while its rail is high, and A_N and B_N carried
+169 and 140 aF more than A and B. Extending the A bar and the B line past
+the pins evens that out. The drivers' NED is now 0.51 to 0.82% at 10,
+13.56 and 100 MHz but 1.46% (tt) and 1.32% (ss) at 1 MHz, where the
+complement rails are still the dear case and the windows of one input
+state spread by about 20 aJ, so ``andnand_x1_driver_ned`` misses there. The
+weights in this section come from runs of the benches' decks with 100 aF
+added between one pair of nets at a time.

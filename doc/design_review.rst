@@ -39,8 +39,16 @@ Findings
        chosen network must reach a schematic NED of 0.3% or less. The swap
        fault's NED entry is added only once ``andnand_x1_ned`` passes on a
        clean copy.
-     - Not covered yet. Comes with the AND/NAND network study and the
-       two-input cells.
+     - The AND/NAND network study (``doc/andnand_study.rst``, run by
+       ``signoff sim study/andnand/andnand.toml ... --schematic``) reproduces
+       the failing case (the plain tree at 1.61% at ss and 1 MHz) and
+       chooses a network at 0.008%, which the drawn cell holds to 0.35 to
+       0.70% after extraction. ``tests/network.test`` checks the
+       charged-node and full-device counts of ``char/network.tcl`` against
+       counts worked out for the tree (2 plus twice B). In every sign-off run
+       the rows ``andnand_x1_ned`` and ``_nsd`` judge the extracted cell at
+       ss and 1 MHz, and ``andnand_x1_driver_ned`` judges it behind extracted
+       NOT/BUF drivers.
    * - R2
      - The energy cross-check compared the whole-cycle integral of an RC
        fixture with the closed-form loss of one ramp, which differ by exactly
@@ -118,7 +126,10 @@ Findings
      - The two-input gates draw their upper and lower leaf paths as identical
        copies, with PC and GND reaching both trees alike. A balance report
        gives C(Y, X) - C(Y_N, X) for X in PC, GND, CS, A, A_N, B and B_N.
-     - Not covered yet. Comes with the two-input cells.
+     - Partly. ``cells/lisca_andnand_x1/lisca_andnand_x1.tcl`` draws the lower
+       tree as the upper tree's mirror image about y = 3.78, and LVS checks
+       the result. The balance report, which measures what the copies leave
+       unequal, comes with the XOR/XNOR cell and is not covered yet.
    * - D1
      - Exact mirror symmetry about y = 3.78 is impossible for NOT/BUF, because
        A, A_N, Y and Y_N must each cross the centre line (see below).
@@ -135,9 +146,11 @@ Findings
        PC1's idle quarter. The Verilog model gives X for a null or both-high
        pair during evaluate. D and K are valid a quarter before PC1's first
        evaluate.
-     - Partly. The NOT/BUF Verilog model gives X for a null or both-high pair
-       during evaluate, tested by ``tests/notbuf_model.test``. The register
-       drive comes with the routed block and is not covered yet.
+     - Partly. The NOT/BUF and AND/NAND Verilog models give X for a null or
+       both-high pair during evaluate, tested by ``tests/notbuf_model.test``
+       and ``tests/andnand_model.test`` (a null or both-high pair on either
+       input). The register drive comes with the routed block and is not
+       covered yet.
    * - R9
      - ``legal = "A ^ A_N"`` made the null spacer illegal, yet the four-phase
        vectors pass through it in every hold, recover and idle quarter.

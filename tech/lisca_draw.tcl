@@ -1,10 +1,14 @@
 # Magic drawing helpers shared by the Lisca slice scripts (lengths in um)
 
 source [file join [file dirname [info script]] lisca_template.tcl]
+source [file join [file dirname [info script]] lisca_rules.tcl]
 
 namespace eval lisca::draw {
     variable width 0.0
-    namespace export start rect pair turned centred centred_pair cut poly_contact via1 pin rails supply_pins finish
+    # the images that pair draws: the shape itself, and its turn about the
+    # slice centre unless a script asks for other copies
+    variable copies {same turned}
+    namespace export start rect pair turned mirrored same copies centred centred_pair hwire vwire track cut poly_contact via1 pin rails supply_pins finish
 }
 
 # Magic's commands fail when called from inside a namespace, so every one
@@ -37,9 +41,33 @@ proc lisca::draw::turned {x0 y0 x1 y1} {
     list [expr {$width - $x1}] [expr {$h - $y1}] [expr {$width - $x0}] [expr {$h - $y0}]
 }
 
+# the mirror image about y = 3.78
+proc lisca::draw::mirrored {x0 y0 x1 y1} {
+    set h $::lisca::height
+    list $x0 [expr {$h - $y1}] $x1 [expr {$h - $y0}]
+}
+
+proc lisca::draw::same {x0 y0 x1 y1} {
+    list $x0 $y0 $x1 $y1
+}
+
+# run script with pair drawing the given images
+proc lisca::draw::copies {images script} {
+    variable copies
+    set saved $copies
+    set copies $images
+    try {
+        uplevel 1 $script
+    } finally {
+        set copies $saved
+    }
+}
+
 proc lisca::draw::pair {layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer {*}[turned $x0 $y0 $x1 $y1]
+    variable copies
+    foreach image $copies {
+        rect $layer {*}[$image $x0 $y0 $x1 $y1]
+    }
 }
 
 proc lisca::draw::centred {layer x y w h} {
@@ -50,25 +78,63 @@ proc lisca::draw::centred_pair {layer x y w h} {
     pair $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
+# wires of the minimum width on poly, Metal1 or Metal2, drawn as pairs
+proc lisca::draw::half_width {layer} {
+    switch -- $layer {
+        poly    { return $::lisca::rule::gate_half }
+        metal1  { return $::lisca::rule::m1_half }
+        metal2  { return [expr {$::lisca::m2_width / 2.0}] }
+        default { error "no wire width for $layer" }
+    }
+}
+
+proc lisca::draw::hwire {x0 x1 y {layer metal1}} {
+    set h [half_width $layer]
+    pair $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+
+proc lisca::draw::vwire {x y0 y1 {layer metal1}} {
+    set h [half_width $layer]
+    pair $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+# a Manhattan wire through the given points, square at the corners and
+# carried half its width past both ends
+proc lisca::draw::track {layer args} {
+    set h [half_width $layer]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x0 y0 x1 y1
+        pair $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
+}
+
 # contact with its Metal1 pad, ends of the pad along the given direction
 proc lisca::draw::cut {type x y {along y}} {
-    centred_pair $type $x $y 0.16 0.16
+    set size $::lisca::rule::cont_size
+    set long $::lisca::rule::m1_pad_long
+    centred_pair $type $x $y $size $size
     if {$along eq "y"} {
-        centred_pair metal1 $x $y 0.16 0.26
+        centred_pair metal1 $x $y $size $long
     } else {
-        centred_pair metal1 $x $y 0.26 0.16
+        centred_pair metal1 $x $y $long $size
     }
 }
 
 proc lisca::draw::poly_contact {x y {along y}} {
-    centred_pair poly $x $y 0.30 0.30
+    set pad $::lisca::rule::poly_pad
+    centred_pair poly $x $y $pad $pad
     cut polycont $x $y $along
 }
 
-proc lisca::draw::via1 {x y {pad_w 0.21} {pad_h 0.29}} {
-    centred_pair via1 $x $y 0.20 0.20
+# via with its Metal1 and Metal2 pads, long along y
+proc lisca::draw::via1 {x y {pad_w ""} {pad_h ""}} {
+    if {$pad_w eq ""} { set pad_w $::lisca::rule::via1_m1_wide }
+    if {$pad_h eq ""} { set pad_h $::lisca::rule::via1_m1_long }
+    set size $::lisca::rule::via1_drawn
+    centred_pair via1 $x $y $size $size
     centred_pair metal1 $x $y $pad_w $pad_h
-    centred_pair metal2 $x $y 0.20 0.29
+    centred_pair metal2 $x $y $::lisca::rule::via1_m2_wide $::lisca::rule::via1_m2_long
 }
 
 # GND rails at the slice edges, the VNW rail on the centre line, the NWell band

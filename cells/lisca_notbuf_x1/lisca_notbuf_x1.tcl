@@ -8,6 +8,8 @@
 
 source [file join [file dirname [info script]] .. .. tech lisca_draw.tcl]
 namespace import lisca::draw::*
+namespace upvar lisca::rule gate_half gate_half cont_pitch pitch diff_end diff_end \
+    poly_endcap endcap poly_pad_half pad_half m1_half m1_half
 
 set cell   lisca_notbuf_x1
 set width  4.32
@@ -22,14 +24,14 @@ set strip_y0 1.20
 set strip_y1 [expr {$strip_y0 + $wn}]
 set strip_yc [expr {($strip_y0 + $strip_y1) / 2.0}]
 set x_pc  [expr {$c - 0.645}]
-set x_n3  [expr {$c - 0.255}]
+set x_n3  [expr {$c - $pitch}]
 set x_y1  $c
-set x_n5  [expr {$c + 0.255}]
-set x_gnd [expr {$c + 0.51}]
+set x_n5  [expr {$c + $pitch}]
+set x_gnd [expr {$x_n5 + $pitch}]
 set x_n1  [expr {$c + 0.90}]
-set x_y2  [expr {$c + 1.155}]
+set x_y2  [expr {$x_n1 + $pitch}]
 set x_n7  [expr {$c + 1.55}]
-set x_yn  [expr {$c + 1.805}]
+set x_yn  [expr {$x_n7 + $pitch}]
 
 # P1 above the strip, on the N1 gate line
 set p1_y0 2.95
@@ -37,6 +39,7 @@ set p1_y1 [expr {$p1_y0 + $wp}]
 set p1_yc [expr {($p1_y0 + $p1_y1) / 2.0}]
 
 set y_low   0.80
+set y_cs    1.92
 set y_via   2.30
 set y_bus   2.72
 set y_stub0 2.155
@@ -49,60 +52,66 @@ start $cell $width
 # rails, wells and taps
 rails
 
-pair psubdiff 0.30 0.25 1.00 0.55
-foreach x {0.45 0.85} { cut psubdiffcont $x 0.40 }
-pair metal1 0.37 0.22 0.93 0.48
-pair nsubdiff 0.24 3.63 0.66 3.93
-cut nsubdiffcont 0.45 3.78 x
+set ptap_x {0.45 0.85}
+set ptap_y 0.40
+set tap_x1 [expr {[lindex $ptap_x end] + $m1_half}]
+pair psubdiff [expr {[lindex $ptap_x 0] - $diff_end}] [expr {$ptap_y - $diff_end}] \
+    [expr {[lindex $ptap_x end] + $diff_end}] [expr {$ptap_y + $diff_end}]
+foreach x $ptap_x { cut psubdiffcont $x $ptap_y }
+pair metal1 [expr {[lindex $ptap_x 0] - $m1_half}] [expr {$lisca::gnd_width / 2.0}] $tap_x1 [expr {$ptap_y + $m1_half}]
+pair nsubdiff 0.24 [expr {$lisca::vnw_rail - $diff_end}] 0.66 [expr {$lisca::vnw_rail + $diff_end}]
+cut nsubdiffcont 0.45 $lisca::vnw_rail x
 
 # NMOS strip
-pair ndiff [expr {$x_pc - 0.15}] $strip_y0 [expr {$x_yn + 0.15}] $strip_y1
+pair ndiff [expr {$x_pc - $diff_end}] $strip_y0 [expr {$x_yn + $diff_end}] $strip_y1
 foreach x [list $x_pc $x_y1 $x_gnd $x_y2 $x_yn] { cut ndiffc $x $strip_yc }
 foreach x [list $x_n3 $x_n5 $x_n1 $x_n7] {
-    pair nmos [expr {$x - 0.065}] $strip_y0 [expr {$x + 0.065}] $strip_y1
+    pair nmos [expr {$x - $gate_half}] $strip_y0 [expr {$x + $gate_half}] $strip_y1
 }
 
 # P1
-pair pdiff [expr {$x_n1 - 0.405}] $p1_y0 [expr {$x_n1 + 0.405}] $p1_y1
-pair pmos [expr {$x_n1 - 0.065}] $p1_y0 [expr {$x_n1 + 0.065}] $p1_y1
-foreach x [list [expr {$x_n1 - 0.255}] [expr {$x_n1 + 0.255}]] { cut pdiffc $x $p1_yc }
+set p1_pc [expr {$x_n1 - $pitch}]
+set p1_y  [expr {$x_n1 + $pitch}]
+pair pdiff [expr {$p1_pc - $diff_end}] $p1_y0 [expr {$p1_y + $diff_end}] $p1_y1
+pair pmos [expr {$x_n1 - $gate_half}] $p1_y0 [expr {$x_n1 + $gate_half}] $p1_y1
+foreach x [list $p1_pc $p1_y] { cut pdiffc $x $p1_yc }
 
 # gate lines: L3 (A), L1 (Y_N) crossing to the far half, N7a (CS)
 set top [expr {$lisca::height - $y_bus}]
-pair poly [expr {$x_n3 - 0.065}] [expr {$y_low - 0.15}] [expr {$x_n3 + 0.065}] [expr {$lisca::height - $strip_y0 + 0.18}]
-pair poly [expr {$x_n1 - 0.065}] [expr {$y_low - 0.15}] [expr {$x_n1 + 0.065}] [expr {$top + 0.15}]
-pair poly [expr {$x_n7 - 0.065}] [expr {$strip_y0 - 0.18}] [expr {$x_n7 + 0.065}] 2.07
+vwire $x_n3 [expr {$y_low - $pad_half}] [expr {$lisca::height - $strip_y0 + $endcap}] poly
+vwire $x_n1 [expr {$y_low - $pad_half}] [expr {$top + $pad_half}] poly
+vwire $x_n7 [expr {$strip_y0 - $endcap}] [expr {$y_cs + $pad_half}] poly
 poly_contact $x_n3 $y_low x
 poly_contact $x_n1 $y_low x
-poly_contact $x_n7 1.92
+poly_contact $x_n7 $y_cs
 poly_contact $x_n1 $top x
 
 # A: pin stub, via and link to L3
 via1 $c $y_low
-pair metal1 $x_n3 [expr {$y_low - 0.08}] $c [expr {$y_low + 0.08}]
+hwire $x_n3 $c $y_low
 
 # GND tie from the strip
-pair metal1 [expr {$x_gnd - 0.08}] 0 [expr {$x_gnd + 0.08}] $strip_yc
+vwire $x_gnd 0 $strip_yc
 
 # Y_N link below the strip
-pair metal1 $x_n1 [expr {$y_low - 0.08}] [expr {$x_yn + 0.08}] [expr {$y_low + 0.08}]
-pair metal1 [expr {$x_yn - 0.08}] $y_low [expr {$x_yn + 0.08}] $strip_yc
+hwire $x_n1 [expr {$x_yn + $m1_half}] $y_low
+vwire $x_yn $y_low $strip_yc
 
 # Y: pin via, bus to L2's contact and up to P1's drain
 via1 $c $strip_yc
-pair metal1 [expr {$c - 0.08}] $strip_yc [expr {$c + 0.08}] [expr {$y_bus + 0.08}]
-pair metal1 [expr {$width - $x_n1 - 0.08}] [expr {$y_bus - 0.08}] [expr {$x_y2 + 0.08}] [expr {$y_bus + 0.08}]
-pair metal1 [expr {$x_y2 - 0.08}] $strip_yc [expr {$x_y2 + 0.08}] $p1_yc
+vwire $c $strip_yc [expr {$y_bus + $m1_half}]
+hwire [expr {$width - $x_n1 - $m1_half}] [expr {$x_y2 + $m1_half}] $y_bus
+vwire $x_y2 $strip_yc $p1_yc
 
 # PC: strip and P1 source to one stub, its turned copy serves the far half
-pair metal1 [expr {$x_pc - 0.08}] $strip_yc [expr {$x_pc + 0.08}] [expr {$y_via + 0.08}]
-pair metal1 $x_pc_stub [expr {$y_via - 0.08}] $x_pc [expr {$y_via + 0.08}]
+vwire $x_pc $strip_yc [expr {$y_via + $m1_half}]
+hwire $x_pc_stub $x_pc $y_via
 via1 $x_pc_stub $y_via
-pair metal1 $x_pc_stub [expr {$p1_yc - 0.08}] [expr {$x_n1 - 0.255}] [expr {$p1_yc + 0.08}]
+hwire $x_pc_stub $p1_pc $p1_yc
 via1 $x_pc_stub $p1_yc
 
 # CS to its stub
-pair metal1 [expr {$x_n7 - 0.08}] 1.92 [expr {$x_n7 + 0.08}] $y_via
+vwire $x_n7 $y_cs $y_via
 via1 $x_n7 $y_via
 
 # stubs across the clock band, one for each half
@@ -130,7 +139,7 @@ pair metal2 0 0 $edge_x1 $band_y0
 pair metal2 $strap_x0 0 $strap_x1 $band_y0
 # the vias sit 0.25 up, so that they keep the Via1 space from their mirror
 # images in a flipped slice across the rail
-pair metal1 0 0 0.93 0.40
+pair metal1 0 0 $tap_x1 0.40
 pair metal1 $strap_x0 0 $strap_x1 0.40
 via1 [expr {$edge_x1 / 2.0}] 0.25
 via1 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.25

@@ -25,6 +25,7 @@ where `--samples` draws that many mismatch samples with fixed seeds. Each run le
 | cell | kind | function | state |
 |---|---|---|---|
 | `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS, energy, fmax and nominal chain rows met at both corners; the mismatch rows miss (see `signoff/pending`) |
+| `lisca_andnand_x1` | slice | Y = A & B, dual-rail; OR/NOR when every rail pair is exchanged | drawn, clean in the kit's DRC and LVS, energy, fmax and OR/NOR rows met at both corners; the NOT/BUF drivers of its inputs miss the NED limit at 1 MHz (see `signoff/pending`) |
 | `lisca_endcap` | slice | none, well and substrate ties | drawn, clean in the kit's DRC and LVS |
 
 Every cell, specification row and fault that is not built yet is listed in `signoff/pending`.
@@ -52,10 +53,12 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line o
 |---|---|
 | `tech/lisca_template.tcl` | the slice template, the one place its numbers are stated |
 | `tech/lisca_draw.tcl` | Magic drawing helpers for the slice scripts |
+| `tech/lisca_rules.tcl` | device offsets from the kit's rules, shared by the slice scripts |
 | `tech/check_template.tcl` | our check of the template's pin rules on each slice's LEF |
 | `cells/NAME/` | schematic (`.spice`), Magic script (`.tcl`), Verilog model (`.v`) and LEF |
-| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), the three-stage chain (`chain.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench and the datasheet generator |
+| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), the three-stage chain (`chain.tcl`), a two-input cell behind NOT/BUF drivers (`driven.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench, the switch-level count of a two-input network (`network.tcl`) and the datasheet generator |
 | `signoff/` | `lisca.toml`, the locked `lisca.limits.toml`, `pending` |
 | `study/pipeline/` | schematic variants of NOT/BUF and the configuration of the pipeline study, run with `signoff sim` only |
+| `study/andnand/` | candidate AND/NAND networks and the configuration of the network study, run with `signoff sim` only |
 | `tests/` | tcltest suites; `cases/` own inputs, `faults/` deliberate test bugs |
-| `doc/` | the specification, the design review, the mismatch study and the pipeline study |
+| `doc/` | the specification, the design review, the mismatch study, the pipeline study and the AND/NAND network study |
