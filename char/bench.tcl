@@ -474,6 +474,17 @@ proc lisca::bench::read_prints {log names} {
     return $values
 }
 
+# The end of every deck: each measure printed once in full precision, then
+# the marker that read_prints looks for
+proc lisca::bench::deck_end {names} {
+    set lines [list "set numdgt=15"]
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "echo lisca_end" ".endc" ".end" ""
+    return $lines
+}
+
 # "name = value" lines in a fixed order, for signoff
 proc lisca::bench::report {figures} {
     set lines {}

@@ -251,11 +251,7 @@ proc lisca::chainbench::deck {run setting} {
                 lisca_i_[string tolower $probe] from=$recovery to=$end"
         }
     }
-    lappend lines "set numdgt=15"
-    foreach name [measure_names $plan] {
-        lappend lines "print $name"
-    }
-    lappend lines "echo lisca_end" ".endc" ".end" ""
+    lappend lines {*}[lisca::bench::deck_end [measure_names $plan]]
     return [join $lines \n]
 }
 

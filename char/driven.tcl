@@ -130,11 +130,7 @@ proc lisca::drivenbench::deck {run setting} {
             "meas tran lisca_lowmax_$cycle max v($low) from=$hold_start to=$recovered" \
             "meas tran lisca_lowmin_$cycle min v($low) from=$hold_start to=$recovered"
     }
-    lappend lines "set numdgt=15"
-    foreach name [measure_names $plan] {
-        lappend lines "print $name"
-    }
-    lappend lines "echo lisca_end" ".endc" ".end" ""
+    lappend lines {*}[lisca::bench::deck_end [measure_names $plan]]
     return [join $lines \n]
 }
 

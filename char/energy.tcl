@@ -150,11 +150,7 @@ proc lisca::energybench::deck {run setting} {
             "meas tran lisca_lowmin_$cycle min v($low) from=$hold_start to=$end" \
             "meas tran lisca_residue_$cycle find v([expr {$y ? "y" : "y_n"}]) at=$end"
     }
-    lappend lines "set numdgt=15"
-    foreach name $names {
-        lappend lines "print $name"
-    }
-    lappend lines "echo lisca_end" ".endc" ".end" ""
+    lappend lines {*}[lisca::bench::deck_end $names]
     return [join $lines \n]
 }
 

@@ -1,4 +1,4 @@
-# Tests of char/network.tcl against switch-level counts worked by hand
+# Tests of char/network.tcl against switch-level counts read off each netlist
 
 package require tcltest 2.5
 namespace import ::tcltest::*
