@@ -175,7 +175,7 @@ The drawn cell
 
 ``cells/lisca_andnand_x1/lisca_andnand_x1.tcl`` draws SL with the upper
 tree in the lower p-region and the lower tree as its mirror image about
-y = 3.78. The first clean layout gave an extracted NED of 11 to 14%,
+y = 3.78. The first clean layout gave an extracted NED of 7 to 14%,
 although the schematic gives 0.009%. Three kinds of wiring capacitance had
 to be evened out, and they are worth knowing before the XOR/XNOR cell is
 drawn.
