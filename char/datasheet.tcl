@@ -43,6 +43,10 @@ namespace eval lisca::datasheet {
         10  {2.538 0.393 0.176} \
         100 {5.710 0.279 0.122}]]
     variable paper_cload_ff 10
+
+    # A static CMOS cell gives one rail, so a two-input slice is set beside
+    # the kit's gate and its complement
+    variable kit_pair {sg13g2_xor2_1 sg13g2_xnor2_1}
 }
 
 source [file join $lisca::datasheet::here bench.tcl]
@@ -52,14 +56,16 @@ namespace eval lisca::datasheet {
 }
 
 proc lisca::datasheet::usage {} {
-    return "usage: tclsh char/datasheet.tcl ?-config FILE? ?-cells DIR? RUN"
+    return "usage: tclsh char/datasheet.tcl ?-config FILE? ?-cells DIR? ?-kitlef FILE? RUN"
 }
 
 proc lisca::datasheet::options {arguments} {
     variable root
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set settings [dict create \
         -config [file join $root signoff lisca.toml] \
-        -cells [file join $root cells]]
+        -cells [file join $root cells] \
+        -kitlef [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]
     while {[llength $arguments] > 1} {
         set arguments [lassign $arguments name value]
         if {![dict exists $settings $name]} {
@@ -512,6 +518,50 @@ proc lisca::datasheet::area {report cell} {
     return [lindex $found 0]
 }
 
+# Footprint of a macro in a LEF file, from its SIZE line, in um2
+proc lisca::datasheet::lef_area {path macro} {
+    set text [read_file $path]
+    set pattern "(?w)^\\s*MACRO\\s+$macro\\s*\n(.*?)^\\s*END\\s+$macro\\s*\$"
+    if {![regexp $pattern $text -> body]} {
+        error "$path has no macro $macro"
+    }
+    set sizes [regexp -all -inline -line {^\s*SIZE\s+(.*)$} $body]
+    if {[llength $sizes] != 2} {
+        error "$path gives $macro [expr {[llength $sizes] / 2}] SIZE lines, not one"
+    }
+    if {![regexp {^(\S+)\s+BY\s+(\S+)\s*;\s*$} [lindex $sizes 1] -> width height]
+            || ![lisca::bench::is_number $width] || ![lisca::bench::is_number $height]
+            || $width <= 0 || $height <= 0} {
+        error "$path: cannot read the SIZE of $macro: \"[string trim [lindex $sizes 1]]\""
+    }
+    expr {$width * $height}
+}
+
+# The two-input slices beside the kit's pair of static gates
+proc lisca::datasheet::kit_section {data ports} {
+    variable kit_pair
+    if {"B" ni $ports} {
+        return ""
+    }
+    set cell [dict get $data cell]
+    set own [lef_area [file join [dict get $data settings -cells] $cell $cell.lef] $cell]
+    set kit_lef [dict get $data settings -kitlef]
+    set rows [list [list $cell [format %.2f $own] 1.000]]
+    set pair 0.0
+    foreach macro $kit_pair {
+        set pair [expr {$pair + [lef_area $kit_lef $macro]}]
+    }
+    lappend rows [list [join $kit_pair " + "] [format %.2f $pair] [format %.3f [expr {$pair / $own}]]]
+
+    set text "## Area beside the kit\n\n"
+    append text "A static CMOS gate gives one rail, so a dual-rail two-input gate is set beside the\
+        kit's [join $kit_pair { and }] together. Both areas are LEF footprints (the cell's own LEF\
+        and the kit's `[file tail $kit_lef]`), so the half rails that the sign-off area counts are\
+        left out.\n\n"
+    append text [table {Cell {Area (um²)} {Relative area}} $rows] \n\n
+    return $text
+}
+
 proc lisca::datasheet::git_state {} {
     variable root
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
@@ -761,6 +811,7 @@ proc lisca::datasheet::title_section {data} {
     } else {
         error "report.json holds no area for $cell although lvs ran"
     }
+    append text [kit_section $data $ports]
     return $text
 }
 
