@@ -13,7 +13,7 @@ LEF   := $(CELLS:%=build/lef/%.lef)
 VIEWS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 TEMPLATE := tech/lisca_template.tcl tech/lisca_rules.tcl tech/lisca_draw.tcl
 
-.PHONY: all cells views extract test unit template signoff repeat datasheets pending clean
+.PHONY: all cells views extract test unit template balance signoff repeat datasheets pending clean
 
 all: cells extract
 
@@ -46,6 +46,18 @@ unit: extract
 template: $(LEF)
 	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF)
 
+# Every cell of CELLS but the end-caps (named *_endcap), which have no rail
+# pairs to balance.  The report names the cells it left out.
+ENDCAPS := $(filter %_endcap,$(CELLS))
+BALANCED := $(filter-out $(ENDCAPS),$(CELLS))
+
+balance: extract
+	@rm -f build/balance.txt build/balance.txt.part
+	$(TCLSH) char/balance.tcl $(BALANCED:%=build/extracted/%.spice) > build/balance.txt.part
+	@echo "left out as end-caps: $(or $(ENDCAPS),none)" >> build/balance.txt.part
+	@mv build/balance.txt.part build/balance.txt
+	@cat build/balance.txt
+
 # the driven bench reads the NOT/BUF netlist that extract writes
 signoff: extract
 	$(SIGNOFF) run $(CONFIG)
@@ -67,6 +79,7 @@ test: cells
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory template || status=1; \
+	$(MAKE) --no-print-directory balance || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory repeat || status=1; \
 	$(MAKE) --no-print-directory pending; \
