@@ -7,17 +7,23 @@ TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 CONFIG   := signoff/lisca.toml
 
-CELLS := lisca_notbuf_x1 lisca_andnand_x1 lisca_endcap
-GDS   := $(CELLS:%=build/gds/%.gds)
-LEF   := $(CELLS:%=build/lef/%.lef)
-VIEWS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+# The tile array places the slices' own layouts and is no slice of the
+# template, so the template check reads the slices alone
+SLICES := lisca_notbuf_x1 lisca_andnand_x1 lisca_endcap
+ARRAY  := lisca_tilearray
+CELLS  := $(SLICES) $(ARRAY)
+GDS    := $(CELLS:%=build/gds/%.gds)
+LEF    := $(CELLS:%=build/lef/%.lef)
+SLICE_LEF   := $(SLICES:%=build/lef/%.lef)
+SLICE_VIEWS := $(foreach cell,$(SLICES),cells/$(cell)/$(cell).lef)
+ARRAY_SPICE := build/spice/$(ARRAY).spice
 TEMPLATE := tech/lisca_template.tcl tech/lisca_rules.tcl tech/lisca_draw.tcl
 
 .PHONY: all cells views extract test unit template balance signoff repeat datasheets pending clean
 
 all: cells extract
 
-cells: $(GDS) $(LEF)
+cells: $(GDS) $(LEF) $(ARRAY_SPICE)
 
 # Magic writes the GDS and the LEF in one run; the LEF gets a header line
 # saying where it came from
@@ -32,9 +38,18 @@ build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPLATE)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-# refresh the committed LEF views from the build
-views: $(LEF)
+# the array after the slices it places, and its schematic from the same
+# tile list
+build/gds/$(ARRAY).gds build/lef/$(ARRAY).lef: cells/$(ARRAY)/tiles.tcl $(SLICES:%=build/gds/%.gds) $(SLICE_LEF)
+
+$(ARRAY_SPICE): cells/$(ARRAY)/schematic.tcl cells/$(ARRAY)/tiles.tcl $(foreach cell,$(SLICES),cells/$(cell)/$(cell).spice)
+	@mkdir -p build/spice
+	$(TCLSH) $< $@
+
+# refresh the committed LEF views and the array's schematic from the build
+views: $(LEF) $(ARRAY_SPICE)
 	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	@cp $(ARRAY_SPICE) cells/$(ARRAY)/$(ARRAY).spice
 
 extract: cells
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
@@ -43,8 +58,8 @@ extract: cells
 unit: extract
 	$(TCLSH) tests/all.tcl
 
-template: $(LEF)
-	$(TCLSH) tech/check_template.tcl $(VIEWS) $(LEF)
+template: $(SLICE_LEF)
+	$(TCLSH) tech/check_template.tcl $(SLICE_VIEWS) $(SLICE_LEF)
 
 # Every cell of CELLS but the end-caps (named *_endcap), which have no rail
 # pairs to balance.  The report names the cells it left out.
