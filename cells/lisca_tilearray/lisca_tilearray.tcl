@@ -251,7 +251,7 @@ lisca::draw::pin GND metal1 $x0 [expr {-$gnd_half}] $x1 $gnd_half 2 inout ground
 foreach sub {mag gds lef} { file mkdir [file join $outdir $sub] }
 select top cell
 gds write [file join $outdir gds $cell.gds]
-lef write [file join $outdir lef $cell.lef] -pinonly
+lef write [file join $outdir lef $cell.lef] -hide
 set here [pwd]
 cd [file join $outdir mag]
 save $cell
