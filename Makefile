@@ -9,7 +9,7 @@ CONFIG   := signoff/lisca.toml
 
 # The tile array places the slices' own layouts and is no slice of the
 # template, so the template check reads the slices alone
-SLICES := lisca_notbuf_x1 lisca_andnand_x1 lisca_endcap
+SLICES := lisca_notbuf_x1 lisca_andnand_x1 lisca_xorxnor_x1 lisca_endcap
 ARRAY  := lisca_tilearray
 CELLS  := $(SLICES) $(ARRAY)
 GDS    := $(CELLS:%=build/gds/%.gds)

@@ -1,0 +1,275 @@
+# lisca_xorxnor_x1 layout: the upper tree in the bottom p-region, the lower
+# tree as its mirror image about y = 3.78 in the top p-region
+#
+# The mirror maps PC to GND and Y to Y_N, and maps the upper tree onto the
+# lower one with every column keeping its input, so each input's gate lines
+# run straight across the slice.  The tree columns read B_N B A A_N B B_N,
+# which the turn about the root with A and A_N, Y and Y_N, UA and UAN
+# exchanged maps onto itself.
+
+source [file join [file dirname [info script]] .. .. tech lisca_draw.tcl]
+namespace import lisca::draw::*
+namespace upvar lisca::rule gate_half gate_half cont_pitch pitch diff_end diff_end \
+    poly_endcap endcap poly_pad_half pad_half m1_half m1_half cont_half cont_half \
+    m1_space m1_space via1_m1_wide via1_wide via1_m1_long via1_long diff_space diff_space
+
+set cell   lisca_xorxnor_x1
+set width  8.64
+set h      $lisca::height
+set outdir [expr {[info exists ::env(LISCA_BUILD)] ? $::env(LISCA_BUILD) : "build"}]
+
+set wn 0.50
+set wp 0.50
+
+# Strips of the bottom p-region, left to right, regions and gates:
+#   GND N1 Y N7A Y_N | UAN U6 Y_N U3 UA U1 PC U2 UAN U5 Y U4 UA
+# The top p-region has the same columns with L for U, GND for PC, and Y and
+# Y_N exchanged.
+set p_clear [lisca::rule::um {$pitch + $diff_end + $lisca::rule::poly_diff_space + $gate_half}]
+set gap     [lisca::rule::um {2 * $diff_end + $diff_space}]
+set x(r0) 2.005
+set previous r0
+foreach {name step} [list g0 $pitch r1 $pitch g1 [expr {$p_clear - $pitch}] r2 $pitch \
+        c0 $gap t0 $pitch c1 $pitch t1 $pitch c2 $pitch t2 $pitch c3 $pitch \
+        t3 $pitch c4 $pitch t4 $pitch c5 $pitch t5 $pitch c6 $pitch] {
+    set x($name) [expr {$x($previous) + $step}]
+    set previous $name
+}
+foreach {device column} {N1 g0 N7A g1 U6 t0 U3 t1 U1 t2 U2 t3 U5 t4 U4 t5} {
+    set gate($device) $x($column)
+}
+
+set strip_y0 0.99
+set strip_y1 [expr {$strip_y0 + $wn}]
+set strip_yc [expr {($strip_y0 + $strip_y1) / 2.0}]
+set endcap_y0 [expr {$strip_y0 - $endcap}]
+set endcap_y1 [expr {$h - $endcap_y0}]
+
+# rows of the bottom half; the top half uses their mirror images
+set y_bus   0.48
+set y_link  0.70
+set y_inner 0.72
+set y_gate  1.745
+set y_ua    1.73
+set y_via   2.19
+set y_a     2.555
+set y_b     2.895
+set y_p_pc  3.26
+
+# Y and Y_N bridges left of the strips; P1 on the N1 line, P2 on the N2 line
+set x_y     0.80
+set x_yn    1.35
+set y_y     2.60
+set y_yn_tail 1.00
+set p_y0    2.97
+set p_y1    [expr {$p_y0 + $wp}]
+set p_yc    [expr {($p_y0 + $p_y1) / 2.0}]
+
+# pins and stubs
+set x_pin_y   0.72
+set x_pin_a   7.44
+set x_pin_b   7.92
+set pin_half  0.12
+set clock_half 0.11
+set x_pc_stub $x(c3)
+set x_cs_stub $gate(N7A)
+set strap     0.30
+
+# Metal1 and Metal2 pads of a via stacked on a contact, big enough for the
+# minimum Metal1 area
+set stack_w 0.31
+set stack_h 0.30
+
+start $cell $width
+set lisca::draw::copies {same}
+
+# rails, wells and taps
+rails
+
+set ptap_x {7.50 7.90}
+set ptap_y 0.40
+copies {same mirrored} {
+    pair psubdiff [expr {[lindex $ptap_x 0] - $diff_end}] [expr {$ptap_y - $diff_end}] \
+        [expr {[lindex $ptap_x end] + $diff_end}] [expr {$ptap_y + $diff_end}]
+    foreach tap $ptap_x { cut psubdiffcont $tap $ptap_y }
+    pair metal1 [expr {[lindex $ptap_x 0] - $m1_half}] [expr {$lisca::gnd_width / 2.0}] \
+        [expr {[lindex $ptap_x end] + $m1_half}] [expr {$ptap_y + $m1_half}]
+}
+set ntap_x 8.16
+rect nsubdiff [expr {$ntap_x - 0.21}] [expr {$lisca::vnw_rail - $diff_end}] \
+    [expr {$ntap_x + 0.21}] [expr {$lisca::vnw_rail + $diff_end}]
+cut nsubdiffcont $ntap_x $lisca::vnw_rail x
+
+# NMOS strips and the gates on them
+copies {same mirrored} {
+    pair ndiff [expr {$x(r0) - $diff_end}] $strip_y0 [expr {$x(r2) + $diff_end}] $strip_y1
+    pair ndiff [expr {$x(c0) - $diff_end}] $strip_y0 [expr {$x(c6) + $diff_end}] $strip_y1
+    foreach column {r0 r1 r2 c0 c1 c2 c3 c4 c5 c6} { cut ndiffc $x($column) $strip_yc }
+    foreach column {g0 g1 t0 t1 t2 t3 t4 t5} {
+        pair nmos [expr {$x($column) - $gate_half}] $strip_y0 [expr {$x($column) + $gate_half}] $strip_y1
+    }
+}
+
+# P1 above N1 and P2 below N2, drains on the bridges' side
+set p_drain  [expr {$gate(N1) - $pitch}]
+set p_source [expr {$gate(N1) + $pitch}]
+copies {same mirrored} {
+    pair pdiff [expr {$p_drain - $diff_end}] $p_y0 [expr {$p_source + $diff_end}] $p_y1
+    pair pmos [expr {$gate(N1) - $gate_half}] $p_y0 [expr {$gate(N1) + $gate_half}] $p_y1
+    foreach tap [list $p_drain $p_source] { cut pdiffc $tap $p_yc }
+}
+
+# input gate lines, straight across the slice
+foreach column {t0 t1 t2 t3 t4 t5} {
+    vwire $x($column) $endcap_y0 $endcap_y1 poly
+}
+
+# N1 and P1, N2 and P2, each pair with its own contact beside the strip
+vwire $gate(N1) $endcap_y0 [expr {$p_y1 + $endcap}] poly
+vwire $gate(N1) [expr {$h - $p_y1 - $endcap}] $endcap_y1 poly
+poly_contact $gate(N1) $y_gate
+poly_contact $gate(N1) [expr {$h - $y_gate}]
+
+# Y bus under the bottom strips and up the Y bridge, Y_N bus mirrored
+copies {same mirrored} {
+    hwire $x_pin_y $x(c5) $y_bus poly
+    foreach column {r1 c5} { vwire $x($column) $y_bus $strip_yc }
+    foreach tap [list $x_pin_y $x(r1) $x(c5)] {
+        poly_contact $tap $y_bus x
+    }
+    via1 $x_pin_y 0.55 $stack_w $stack_h
+}
+vwire $x_y $y_bus [expr {$h - $y_gate + $pad_half}] poly
+vwire $x_yn $y_yn_tail [expr {$h - $y_bus}] poly
+poly_contact $x_y $y_y x
+poly_contact $x_y [expr {$h - $y_gate}] x
+poly_contact $x_yn $y_gate x
+poly_contact $x_yn [expr {$h - $y_y}] x
+
+# GND ties of N1 and N2 to the rails
+vwire $x(r0) 0 $strip_yc
+vwire $x(r0) [expr {$h - $strip_yc}] $h
+
+# Y_N under the strips from the tree to N1 and the Y_N bridge, Y mirrored
+copies {same mirrored} {
+    foreach column {r2 c1} { via1 $x($column) $strip_yc $stack_w $stack_h }
+    track metal2 $x(c1) $strip_yc $x(c1) $y_link $gate(N1) $y_link $gate(N1) $y_gate
+    track metal2 $x(r2) $strip_yc $x(r2) $y_link
+    via1 $gate(N1) $y_gate
+    track metal1 $x_y $y_gate $gate(N1) $y_gate
+}
+
+# UA on Metal2 above the strip, UAN on Metal1 below it; LA and LAN mirrored
+copies {same mirrored} {
+    foreach column {c2 c6} {
+        via1 $x($column) $strip_yc $stack_w $stack_h
+        track metal2 $x($column) $strip_yc $x($column) $y_ua
+    }
+    track metal2 $x(c2) $y_ua $x(c6) $y_ua
+    track metal1 $x(c0) $strip_yc $x(c0) $y_inner $x(c4) $y_inner $x(c4) $strip_yc
+}
+
+# P1's drain to the Y bridge, P2's to the Y_N bridge
+copies {same mirrored} {
+    track metal1 $p_drain $p_yc $p_drain $y_y $x_y $y_y
+}
+
+# PC: the upper root straight up to the stub, both PMOS sources along a line
+# that crosses every input column
+track metal1 $x(c3) $strip_yc $x(c3) $y_via
+via1 $x_pc_stub $y_via $via1_long $via1_wide
+set x_pc_end $x(c6)
+copies {same mirrored} {
+    track metal1 $p_source $p_yc $p_source $y_p_pc $x_pc_end $y_p_pc
+    via1 $x_pc_stub $y_p_pc $via1_long $via1_wide
+}
+
+# The lower root can't reach the top rail past the LAN link, so it takes
+# GND from the shield on both sides of the PC stub.  That also ties the
+# shield between the two stubs.
+set x_root_jog 0.55
+set y_root [expr {$h - $y_via}]
+track metal1 $x(c3) [expr {$h - $strip_yc}] $x(c3) $y_root
+track metal1 [expr {$x(c3) - $x_root_jog}] $y_root [expr {$x(c3) + $x_root_jog}] $y_root
+foreach side {-1 1} {
+    via1 [expr {$x(c3) + $side * $x_root_jog}] $y_root $via1_long $via1_wide
+}
+
+# CS: each finger ends at its contact, straight below or above the stub
+copies {same mirrored} {
+    vwire $gate(N7A) $endcap_y0 [expr {$y_gate + $pad_half}] poly
+    poly_contact $gate(N7A) $y_gate
+    track metal1 $gate(N7A) $y_gate $gate(N7A) $y_via
+    via1 $x_cs_stub $y_via $via1_long $via1_wide
+}
+
+# Input bars: A and B in the bottom half, A_N and B_N on the mirror rows.
+# Each pair of bars has the same extent, so only the contacts differ.
+set bar_a0 [expr {$x(t2) - $pad_half}]
+set bar_b0 [expr {$x(t0) - $pad_half}]
+hwire $bar_a0 $x_pin_a $y_a
+hwire $bar_a0 $x_pin_a [expr {$h - $y_a}]
+hwire $bar_b0 $x_pin_b $y_b
+hwire $bar_b0 $x_pin_b [expr {$h - $y_b}]
+poly_contact $x(t2) $y_a x
+poly_contact $x(t3) [expr {$h - $y_a}] x
+foreach column {t1 t4} { poly_contact $x($column) $y_b x }
+foreach column {t0 t5} { poly_contact $x($column) [expr {$h - $y_b}] x }
+
+copies {same mirrored} {
+    track metal1 $x_pin_a $y_gate $x_pin_a $y_a
+    track metal1 $x_pin_b $y_gate $x_pin_b $y_b
+    foreach x_pin [list $x_pin_a $x_pin_b] {
+        via1 $x_pin $y_gate
+    }
+}
+
+# Clock stubs across the band.  They reach down and up to the outer edges of
+# the vias at y_via, because a via pad that sticks out of the pin is written
+# to the LEF as an obstruction beside the track 5 and track 12 landings.
+set y_stub0 [expr {$y_via - $lisca::rule::via1_m2_long / 2.0}]
+set stub_y1 [expr {$h - $y_stub0}]
+set pc_stub [list [expr {$x_pc_stub - $clock_half}] $y_stub0 [expr {$x_pc_stub + $clock_half}] $stub_y1]
+set cs_stub [list [expr {$x_cs_stub - $clock_half}] $y_stub0 [expr {$x_cs_stub + $clock_half}] $stub_y1]
+rect metal2 {*}$pc_stub
+rect metal2 {*}$cs_stub
+
+# GND shield under the clock band, a notch for each stub, strapped to the
+# rails at both edges
+set notch [expr {$clock_half + $lisca::shield_notch}]
+set band_y0 $lisca::shield_bottom
+set band_y1 $lisca::shield_top
+rect metal2 0 $band_y0 [expr {$x_cs_stub - $notch}] $band_y1
+rect metal2 [expr {$x_cs_stub + $notch}] $band_y0 [expr {$x_pc_stub - $notch}] $band_y1
+rect metal2 [expr {$x_pc_stub + $notch}] $band_y0 $width $band_y1
+copies {same mirrored} {
+    foreach x0 [list 0 [expr {$width - $strap}]] {
+        set x1 [expr {$x0 + $strap}]
+        pair metal2 $x0 0 $x1 $band_y0
+        pair metal1 $x0 0 $x1 0.40
+        via1 [expr {$x0 + $strap / 2.0}] 0.25
+    }
+}
+
+# data pins, complements mirrored
+set y_pin  [list [expr {$x_pin_y - $pin_half}] 0.30 [expr {$x_pin_y + $pin_half}] 0.95]
+set a_pin  [list [expr {$x_pin_a - $pin_half}] 1.28 [expr {$x_pin_a + $pin_half}] 1.89]
+set b_pin  [list [expr {$x_pin_b - $pin_half}] 1.28 [expr {$x_pin_b + $pin_half}] 1.89]
+foreach box [list $y_pin $a_pin $b_pin] {
+    rect metal2 {*}$box
+    rect metal2 {*}[mirrored {*}$box]
+}
+
+# ports, in the schematic's order
+pin A   metal2 {*}$a_pin 1 input signal
+pin A_N metal2 {*}[mirrored {*}$a_pin] 2 input signal
+pin B   metal2 {*}$b_pin 3 input signal
+pin B_N metal2 {*}[mirrored {*}$b_pin] 4 input signal
+pin Y   metal2 {*}$y_pin 5 output signal
+pin Y_N metal2 {*}[mirrored {*}$y_pin] 6 output signal
+pin PC  metal2 {*}$pc_stub 7 input signal
+pin CS  metal2 {*}$cs_stub 8 input signal
+supply_pins 9 10
+
+finish $cell $outdir
+quit -noprompt
