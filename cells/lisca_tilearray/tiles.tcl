@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. .. tech lisca_template.tcl]
 
 namespace eval lisca::tiles {
-    variable slices {lisca_endcap lisca_notbuf_x1 lisca_andnand_x1}
+    variable slices {lisca_endcap lisca_notbuf_x1 lisca_andnand_x1 lisca_xorxnor_x1}
 }
 
 # every slice in each orientation of the template
