@@ -68,10 +68,10 @@ unit: extract
 template: $(SLICE_LEF)
 	$(TCLSH) tech/check_template.tcl $(SLICE_VIEWS) $(SLICE_LEF)
 
-# Every cell of CELLS but the end-caps (named *_endcap), which have no rail
-# pairs to balance.  The report names the cells it left out.
-ENDCAPS := $(filter %_endcap,$(CELLS))
-BALANCED := $(filter-out $(ENDCAPS),$(CELLS))
+# Every slice but the end-caps (named *_endcap), which have no rail pairs to
+# balance.  The report names the cells it left out.
+ENDCAPS := $(filter %_endcap,$(SLICES))
+BALANCED := $(filter-out $(ENDCAPS),$(SLICES))
 
 balance: extract
 	@rm -f build/balance.txt build/balance.txt.part

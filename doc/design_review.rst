@@ -74,10 +74,14 @@ Findings
        PC and CS stubs, with Y and Y_N on Metal1 and below inside the band.
        The balance report is also taken on each slice inside the block, and
        the block's own NED row judges the cells in place.
-     - Not covered by a test yet. The shield is part of the slice template
-       (``tech/lisca_template.tcl``) and is drawn in ``lisca_notbuf_x1``; the
-       end-cap carries no Y or Y_N and has none. The balance report and
-       ``keyxor8_ned`` come with later steps.
+     - Partly. The shield is part of the slice template
+       (``tech/lisca_template.tcl``) and is drawn in every slice with Y and
+       Y_N. ``make balance`` (``char/balance.tcl``, run by ``make test``)
+       prints C(Y, X) - C(Y_N, X) for PC, GND, CS and VNW from each extracted
+       cell, so the shield's share of each rail is seen on the cell. The
+       cause itself, the Metal3 clock tracks, exists only in the block, so
+       the balance of each slice in place and ``keyxor8_ned`` come with the
+       key-XOR block.
    * - R4
      - The function test sampled outputs in the middle of a ramp, where a
        correct rail is still close to VDD/2, so ``keyxor8_function`` could
@@ -126,10 +130,15 @@ Findings
      - The two-input gates draw their upper and lower leaf paths as identical
        copies, with PC and GND reaching both trees alike. A balance report
        gives C(Y, X) - C(Y_N, X) for X in PC, GND, CS, A, A_N, B and B_N.
-     - Partly. ``cells/lisca_andnand_x1/lisca_andnand_x1.tcl`` draws the lower
-       tree as the upper tree's mirror image about y = 3.78, and LVS checks
-       the result. The balance report, which measures what the copies leave
-       unequal, comes with the XOR/XNOR cell and is not covered yet.
+     - ``lisca_andnand_x1`` and ``lisca_xorxnor_x1`` draw the lower tree as
+       the upper tree's mirror image about y = 3.78, and LVS checks the
+       result. ``make balance`` (``char/balance.tcl``) prints what the copies
+       leave unequal in every ``make test``: C(Y, X) - C(Y_N, X) for PC, GND,
+       CS, VNW and every input rail, and the same for each input pair, from
+       the extracted netlists. ``tests/balance.test`` holds it to a
+       hand-written netlist with a 0.5 fF difference, with the rails
+       exchanged, and to Magic's own extraction of two cells. The energy
+       rows of both cells and the driven rows judge the effect on NED.
    * - D1
      - Exact mirror symmetry about y = 3.78 is impossible for NOT/BUF, because
        A, A_N, Y and Y_N must each cross the centre line (see below).

@@ -16,6 +16,7 @@ namespace eval lisca::rule {
     variable m1_space           0.18 ;# M1.b
     variable m1_cont_endcap     0.05 ;# M1.c1
     variable via1_size          0.19 ;# V1.a
+    variable via1_space         0.22 ;# V1.b
     variable m1_via1_margin     0.01 ;# V1.c
     variable m1_via1_endcap     0.05 ;# V1.c1
     variable m2_via1_margin     0.005 ;# M2.c
@@ -49,4 +50,11 @@ namespace eval lisca::rule {
     variable via1_m1_long [um {$via1_size + 2 * $m1_via1_endcap}]
     variable via1_m2_wide [um {$via1_size + 2 * $m2_via1_margin}]
     variable via1_m2_long [um {$via1_size + 2 * $m2_via1_endcap}]
+
+    # Via1 centres keep this far from a slice's side edges, so that the cuts
+    # of two slices side by side keep V1.b whatever stands next to them.  A
+    # GND strap at a side edge is as wide as the Metal2 pad of such a via, or
+    # the pad leaves a notch against the strap of the slice stacked below.
+    variable via1_edge    [um {$via1_space / 2.0 + $via1_size / 2.0}]
+    variable edge_strap   [um {$via1_edge + $via1_m2_wide / 2.0}]
 }

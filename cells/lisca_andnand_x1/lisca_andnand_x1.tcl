@@ -91,7 +91,7 @@ set clock_half 0.11
 set y_stub0   2.155
 set x_pc_stub $x(r4)
 set x_cs_stub [expr {$x_pc_stub - 2 * $clock_half - 0.22}]
-set strap     0.30
+set strap     $lisca::rule::edge_strap
 
 # Metal1 and Metal2 pads of a via stacked on a contact, big enough for the
 # minimum Metal1 area
@@ -354,11 +354,12 @@ set band_y1 $lisca::shield_top
 rect metal2 0 $band_y0 $notch_x0 $band_y1
 rect metal2 $notch_x1 $band_y0 $width $band_y1
 copies {same mirrored} {
-    foreach x0 [list 0 [expr {$width - $strap}]] {
+    foreach x0 [list 0 [expr {$width - $strap}]] \
+            via_x [list $lisca::rule::via1_edge [expr {$width - $lisca::rule::via1_edge}]] {
         set x1 [expr {$x0 + $strap}]
         pair metal2 $x0 0 $x1 $band_y0
         pair metal1 $x0 0 $x1 0.40
-        via1 [expr {$x0 + $strap / 2.0}] 0.25
+        via1 $via_x 0.25
     }
 }
 

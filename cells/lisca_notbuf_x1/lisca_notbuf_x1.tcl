@@ -138,10 +138,12 @@ set strap_x0 [expr {$strap_x1 - 0.35}]
 pair metal2 0 0 $edge_x1 $band_y0
 pair metal2 $strap_x0 0 $strap_x1 $band_y0
 # the vias sit 0.25 up, so that they keep the Via1 space from their mirror
-# images in a flipped slice across the rail
+# images in a flipped slice across the rail; the edge strap widens to the
+# edge via's pad below it only, because the CS stub passes above
+pair metal2 0 0 $lisca::rule::edge_strap [expr {0.25 + $lisca::rule::via1_m2_long / 2.0}]
 pair metal1 0 0 $tap_x1 0.40
 pair metal1 $strap_x0 0 $strap_x1 0.40
-via1 [expr {$edge_x1 / 2.0}] 0.25
+via1 $lisca::rule::via1_edge 0.25
 via1 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.25
 
 # data pins on the centre line, complements turned (and so mirrored)

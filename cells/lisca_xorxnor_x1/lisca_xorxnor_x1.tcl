@@ -73,7 +73,7 @@ set pin_half  0.12
 set clock_half 0.11
 set x_pc_stub $x(c3)
 set x_cs_stub $gate(N7A)
-set strap     0.30
+set strap     $lisca::rule::edge_strap
 
 # Metal1 and Metal2 pads of a via stacked on a contact, big enough for the
 # minimum Metal1 area
@@ -243,11 +243,12 @@ rect metal2 0 $band_y0 [expr {$x_cs_stub - $notch}] $band_y1
 rect metal2 [expr {$x_cs_stub + $notch}] $band_y0 [expr {$x_pc_stub - $notch}] $band_y1
 rect metal2 [expr {$x_pc_stub + $notch}] $band_y0 $width $band_y1
 copies {same mirrored} {
-    foreach x0 [list 0 [expr {$width - $strap}]] {
+    foreach x0 [list 0 [expr {$width - $strap}]] \
+            via_x [list $lisca::rule::via1_edge [expr {$width - $lisca::rule::via1_edge}]] {
         set x1 [expr {$x0 + $strap}]
         pair metal2 $x0 0 $x1 $band_y0
         pair metal1 $x0 0 $x1 0.40
-        via1 [expr {$x0 + $strap / 2.0}] 0.25
+        via1 $via_x 0.25
     }
 }
 
