@@ -7,20 +7,11 @@ source [file join [file dirname [file normalize [info script]]] tiles.tcl]
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set cell lisca_tilearray
 
+source [file join $root char bench.tcl]
+
 # the slices' ports in their schematic order
 proc subckt_ports {slice} {
-    set path [file join $::root cells $slice $slice.spice]
-    set file [open $path]
-    set text [read $file]
-    close $file
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[llength $line] > 1 && [string tolower [lindex $line 0]] eq ".subckt"
-                && [lindex $line 1] eq $slice} {
-            return [lrange $line 2 end]
-        }
-    }
-    error "$path: no .subckt $slice"
+    lisca::bench::ports [file join $::root cells $slice $slice.spice] $slice
 }
 
 # Every pin but the supplies is a net of its own inside the array
