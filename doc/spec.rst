@@ -295,18 +295,27 @@ Rows of our own
 ``signoff/lisca.toml`` adds rows beside the locked ones. They bind like the
 others, and none of them eases a locked row.
 
-==========================  ====================================  =====  ====  ==================  =========  ===========================
-Row                         Figure                                Limit  Unit  PC frequency (MHz)  Load (fF)  Condition
-==========================  ====================================  =====  ====  ==================  =========  ===========================
-``endcap_leak``             ``endcap_leak.leak_na``               ≤ 1    nA    —                   —          VNW at the corner's supply
-``notbuf_x1_ned_mismatch``  ``energy_notbuf_x1.ned_pct``          ≤ 1.0  %     1, 13.56            10         each of 20 mismatch samples
-``andnand_x1_driver_ned``   ``driven_andnand_x1.driver_ned_pct``  ≤ 1.0  %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
-``andnand_x1_driver_nsd``   ``driven_andnand_x1.driver_nsd_pct``  ≤ 0.5  %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
-``xorxnor_x1_driver_ned``   ``driven_xorxnor_x1.driver_ned_pct``  ≤ 1.0  %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
-``xorxnor_x1_driver_nsd``   ``driven_xorxnor_x1.driver_nsd_pct``  ≤ 0.5  %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
-``keyxor8_routed_ned``      ``energy_keyxor8_routed.ned_pct``     ≤ 1.0  %     13.56               —          routed block, extracted
-``keyxor8_routed_nsd``      ``energy_keyxor8_routed.nsd_pct``     ≤ 0.5  %     13.56               —          routed block, extracted
-==========================  ====================================  =====  ====  ==================  =========  ===========================
+=================================  ====================================  =======  ====  ==================  =========  ============================
+Row                                Figure                                Limit    Unit  PC frequency (MHz)  Load (fF)  Condition
+=================================  ====================================  =======  ====  ==================  =========  ============================
+``endcap_leak``                    ``endcap_leak.leak_na``               ≤ 1      nA    —                   —          VNW at the corner's supply
+``tilearray_leak``                 ``tilearray_leak.leak_na``            ≤ 100    nA    —                   —          VNW at the corner's supply
+``notbuf_x1_ned_mismatch``         ``energy_notbuf_x1.ned_pct``          ≤ 1.0    %     1, 13.56            10         each of 20 mismatch samples
+``chain_notbuf_x1_ned``            ``chain_notbuf_x1.ned_pct``           ≤ 1.0    %     1, 10, 13.56, 100   10         three extracted stages
+``chain_notbuf_x1_nsd``            ``chain_notbuf_x1.nsd_pct``           ≤ 0.5    %     1, 10, 13.56, 100   10         three extracted stages
+``chain_notbuf_x1_de``             ``chain_notbuf_x1.de_pct``            -1 to 1  %     1, 13.56            10         mean and 3 sigma, 20 samples
+``chain_notbuf_x1_ned_mismatch``   ``chain_notbuf_x1.ned_pct``           ≤ 1.0    %     1, 13.56            10         each of 20 mismatch samples
+``andnand_x1_driver_ned``          ``driven_andnand_x1.driver_ned_pct``  ≤ 1.0    %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
+``andnand_x1_driver_nsd``          ``driven_andnand_x1.driver_nsd_pct``  ≤ 0.5    %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
+``xorxnor_x1_driver_ned``          ``driven_xorxnor_x1.driver_ned_pct``  ≤ 1.0    %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
+``xorxnor_x1_driver_nsd``          ``driven_xorxnor_x1.driver_nsd_pct``  ≤ 0.5    %     1, 10, 13.56, 100   10         NOT/BUF drivers on A and B
+``xorxnor_x1_chain_ned``           ``driven_xorxnor_x1.ned_pct``         ≤ 1.0    %     1, 10, 13.56, 100   10         drivers and cell together
+``xorxnor_x1_chain_nsd``           ``driven_xorxnor_x1.nsd_pct``         ≤ 0.5    %     1, 10, 13.56, 100   10         drivers and cell together
+``xorxnor_x1_chain_de``            ``driven_xorxnor_x1.de_pct``          -1 to 1  %     1, 13.56            10         mean and 3 sigma, 20 samples
+``xorxnor_x1_chain_ned_mismatch``  ``driven_xorxnor_x1.ned_pct``         ≤ 1.0    %     1, 13.56            10         each of 20 mismatch samples
+``keyxor8_routed_ned``             ``energy_keyxor8_routed.ned_pct``     ≤ 1.0    %     13.56               —          routed block, extracted
+``keyxor8_routed_nsd``             ``energy_keyxor8_routed.nsd_pct``     ≤ 0.5    %     13.56               —          routed block, extracted
+=================================  ====================================  =======  ====  ==================  =========  ============================
 
 The end-cap has no logic, so its bench stands in for the logic check. It
 drives VNW from the corner's supply with GND at 0 V and reports the current
@@ -314,6 +323,14 @@ that flows into GND. Any short between the well tie and the substrate tie
 shows as a large current. The extracted netlist holds no well diode, so an
 intact end-cap reads 0 nA, and the row cannot judge the junction's own
 leakage.
+
+The tile array (``lisca_tilearray``) has no logic either. It places every
+ordered pair of slices side by side and stacked in both orientations, so that
+DRC and LVS judge every junction, and its bench does the same as the
+end-cap's across all of them with every other pin floating. The bound of
+100 nA is ours. The array leaked 18.4 nA at the slow corner when it was
+built, while any path of 12 MOhm or less between VNW and GND would draw more
+than the bound.
 
 The other rows come from the second review of the architecture.
 
@@ -332,8 +349,16 @@ Driven inputs
    the pair in a pipeline does. The driven bench puts extracted
    ``lisca_notbuf_x1`` cells on the phase before onto A, A_N, B and B_N and
    holds the drivers' own PC and CS energy to the NED and NSD limits. The
-   balance report lists C(A, X) - C(A_N, X) and C(B, X) - C(B_N, X) beside
-   the output pair.
+   balance report (``make balance``) lists C(A, X) - C(A_N, X) and
+   C(B, X) - C(B_N, X) beside the output pair.
+
+The XOR/XNOR in a pipeline
+   Each bit of the key-XOR block starts with an XOR/XNOR behind the stage
+   before it, so the same driven bench also judges the drivers and the cell
+   together, the way an attacker sees their supply current. The
+   ``xorxnor_x1_chain_*`` rows hold that total to the chain's limits,
+   nominal at both corners and over 20 mismatch samples at the typical
+   corner, as the NOT/BUF chain rows do.
 
 Routed pairs
    OpenROAD routes the two rails of a pair as unrelated nets, so a longer Q
