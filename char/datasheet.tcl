@@ -33,15 +33,25 @@ namespace eval lisca::datasheet {
         GND "ground and substrate"]
 
     # Seed paper, "Symmetric charge-sharing adiabatic logic", section V,
-    # Table I, proposed logic, NOT/BUF: Eav (fJ), %NED and %NSD by PC
-    # frequency in MHz.  A 180 nm process at 1.8 V with 10 fF loads.  The
-    # stored text of the paper is an extraction, and its NOT/BUF groups read
-    # [9], [10], proposed at 1, 10 and 100 MHz in turn; these are the third
-    # group of each frequency.
-    variable paper [dict create notbuf [dict create \
-        1   {1.867 0.267 0.104} \
-        10  {2.538 0.393 0.176} \
-        100 {5.710 0.279 0.122}]]
+    # Table I, proposed logic: Eav (fJ), %NED and %NSD by PC frequency in
+    # MHz.  A 180 nm process at 1.8 V with 10 fF loads.  The stored text of
+    # the paper is an extraction, and each gate's groups read [9], [10],
+    # proposed at 1, 10 and 100 MHz in turn; these are the third group of
+    # each frequency.
+    variable paper [dict create \
+        notbuf [dict create \
+            1   {1.867 0.267 0.104} \
+            10  {2.538 0.393 0.176} \
+            100 {5.710 0.279 0.122}] \
+        andnand [dict create \
+            1   {5.869 0.458 0.111} \
+            10  {6.459 0.139 0.033} \
+            100 {10.690 0.186 0.093}] \
+        xorxnor [dict create \
+            1   {5.870 0.508 0.137} \
+            10  {6.460 0.030 0.007} \
+            100 {10.691 0.186 0.050}]]
+    variable gate_names [dict create notbuf NOT/BUF andnand AND/NAND xorxnor XOR/XNOR]
     variable paper_cload_ff 10
 
     # A static CMOS cell gives one rail, so a two-input slice is set beside
@@ -1034,6 +1044,7 @@ proc lisca::datasheet::mismatch_section {data} {
 proc lisca::datasheet::paper_section {data} {
     variable paper
     variable paper_cload_ff
+    variable gate_names
     regexp {^([a-z]+)} [dict get $data short] -> kind
     if {![dict exists $paper $kind] || [dict get $data cload] != $paper_cload_ff} {
         return ""
@@ -1042,7 +1053,7 @@ proc lisca::datasheet::paper_section {data} {
     set corner [lindex [dict get $data corners] 0]
     set text "## Seed paper, for comparison\n\n"
     append text "The seed paper, \"Symmetric charge-sharing adiabatic logic\", gives these figures\
-        for the NOT/BUF of its proposed logic in section V, Table I. They come from a 180 nm process\
+        for the [dict get $gate_names $kind] of its proposed logic in section V, Table I. They come from a 180 nm process\
         at 1.8 V with 10 fF loads, so they are set beside ours for comparison only and are not limits.\
         The project's stored text of the paper is an extraction from it, and the values are taken in\
         the column order in which that text reads (its references \[9\] and \[10\], then the proposed\

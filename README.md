@@ -9,7 +9,7 @@ make         # builds every cell from source into build/ and extracts it
 make test    # runs the unit tests and the sign-off
 ```
 
-`make` runs each cell's Magic script (`cells/NAME/NAME.tcl`) in batch, which writes `build/gds/NAME.gds` and `build/lef/NAME.lef`, and then `signoff extract`, which writes `build/extracted/NAME.spice`. `make views` copies the built LEF views over the committed ones in `cells/`. `make test` runs the tcltest suites (`tests/all.tcl`) and then `signoff run signoff/lisca.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`. `make datasheets` writes `cells/NAME/NAME.md` from the figures of the last sign-off run.
+`make` runs each cell's Magic script (`cells/NAME/NAME.tcl`) in batch, which writes `build/gds/NAME.gds` and `build/lef/NAME.lef`, and then `signoff extract`, which writes `build/extracted/NAME.spice`. `make views` copies the built LEF views over the committed ones in `cells/`. `make test` runs the tcltest suites (`tests/all.tcl`), the balance report and then `signoff run signoff/lisca.toml`, and prints `signoff/pending`. `make balance` alone prints the balance report, C(Y, X) - C(Y_N, X) and the same for each input pair from every extracted slice, and writes it to `build/balance.txt`. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`. `make datasheets` writes `cells/NAME/NAME.md` from the figures of the last sign-off run.
 
 One bench can be run by hand on the extracted netlists, for example
 
@@ -26,7 +26,9 @@ where `--samples` draws that many mismatch samples with fixed seeds. Each run le
 |---|---|---|---|
 | `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS, energy, fmax and nominal chain rows met at both corners; the mismatch rows miss (see `signoff/pending`) |
 | `lisca_andnand_x1` | slice | Y = A & B, dual-rail; OR/NOR when every rail pair is exchanged | drawn, clean in the kit's DRC and LVS, energy, fmax and OR/NOR rows met at both corners; the NOT/BUF drivers of its inputs miss the NED limit at 1 MHz (see `signoff/pending`) |
+| `lisca_xorxnor_x1` | slice | Y = A ^ B, dual-rail | drawn, clean in the kit's DRC and LVS; see `signoff/pending` for the rows it misses |
 | `lisca_endcap` | slice | none, well and substrate ties | drawn, clean in the kit's DRC and LVS |
+| `lisca_tilearray` | slice array | none, every ordered pair of the four slices in N and FS, side by side and stacked | clean in the kit's DRC and LVS, so every junction is |
 
 Every cell, specification row and fault that is not built yet is listed in `signoff/pending`.
 
@@ -56,7 +58,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line o
 | `tech/lisca_rules.tcl` | device offsets from the kit's rules, shared by the slice scripts |
 | `tech/check_template.tcl` | our check of the template's pin rules on each slice's LEF |
 | `cells/NAME/` | schematic (`.spice`), Magic script (`.tcl`), Verilog model (`.v`) and LEF |
-| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), the three-stage chain (`chain.tcl`), a two-input cell behind NOT/BUF drivers (`driven.tcl`), their shared deck writer (`bench.tcl`), the end-cap bench, the switch-level count of a two-input network (`network.tcl`) and the datasheet generator |
+| `char/` | benches: energy (`energy.tcl`), fmax (`fmax.tcl`), the three-stage chain (`chain.tcl`), a two-input cell behind NOT/BUF drivers (`driven.tcl`), their shared deck writer (`bench.tcl`), the two-input spread deck (`spread_2in.sp`, written by `spread_deck.tcl`, with its post script `spread.tcl`), the end-cap and tile-array benches, the balance report (`balance.tcl`), the switch-level count of a two-input network (`network.tcl`) and the datasheet generator |
 | `signoff/` | `lisca.toml`, the locked `lisca.limits.toml`, `pending` |
 | `study/pipeline/` | schematic variants of NOT/BUF and the configuration of the pipeline study, run with `signoff sim` only |
 | `study/andnand/` | candidate AND/NAND networks and the configuration of the network study, run with `signoff sim` only |
