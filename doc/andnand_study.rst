@@ -63,19 +63,19 @@ other.
 Candidates
 ----------
 
-=====  ============================  =======  ==========================  =========================
+=====  ============================  =======  ===========================  ==========================
 Label  Network                       Devices  Charged nodes (00/01/10/11)  Full devices (00/01/10/11)
-=====  ============================  =======  ==========================  =========================
+=====  ============================  =======  ===========================  ==========================
 T      plain tree                    18       2 / 2 / 2 / 2                2 / 4 / 2 / 4
 L      T with four off devices       22       2 / 2 / 2 / 2                6 / 6 / 6 / 6
 S      T, A_N branch on A_N and A    18       2 / 2 / 2 / 2                4 / 6 / 6 / 4
 SL     S with four off devices       22       2 / 2 / 2 / 2                8 / 8 / 8 / 8
 X      XOR/XNOR on the tree          18       2 / 2 / 2 / 2                6 / 6 / 6 / 6
-=====  ============================  =======  ==========================  =========================
+=====  ============================  =======  ===========================  ==========================
 
 The device count includes the latch and both N7 fingers. Every device is
 0.5 / 0.13 um. X is here for reference. Its schematic NED stayed near zero
-in the review's probes and it shares SL's device graph.
+in the review's probes.
 
 The runs
 --------
@@ -145,12 +145,12 @@ Mismatch
 
 SL on the driven bench with 20 samples of ``mos_tt_mismatch`` at tt:
 
-===========  ==========================  ==================  ======================
+===========  ===========================  ==================  ======================
 Frequency    NED (least / median / most)  Samples over 1.0%   de, mean and 3 sigma
-===========  ==========================  ==================  ======================
+===========  ===========================  ==================  ======================
 1 MHz        1.20 / 2.62 / 5.03%          20 of 20            0.06%, -1.72 to 1.84%
 13.56 MHz    0.93 / 1.92 / 3.53%          18 of 20            0.04%, -1.70 to 1.78%
-===========  ==========================  ==================  ======================
+===========  ===========================  ==================  ======================
 
 The drivers' own NED over the same samples is 1.79 / 3.14 / 6.81% at
 1 MHz and 0.92 / 2.20 / 5.25% at 13.56 MHz. So the two-input stage under

@@ -139,8 +139,9 @@ The extracted figures come from the product's configuration:
 The first took 6 minutes on 2 cores. In the table below Eav is in fJ, and
 a gap is the AND/NAND's Eav less the XOR/XNOR's, in fJ and in % of the
 AND/NAND's. The last column is the schematic gap as a share of the
-extracted one. The gaps, shares and layout energies on this page are worked
-out by hand from the figures of the runs named here.
+extracted one. The gaps, shares and layout energies on this page are
+arithmetic on the figures of the runs named here, done outside the
+project's scripts.
 
 ================  ========  ========  =======  =============  =============  =========
 Point             AND/NAND  XOR/XNOR  Spread   Extracted gap  Schematic gap  Explained
