@@ -14,7 +14,7 @@ namespace upvar lisca::rule gate_half gate_half cont_pitch pitch diff_end diff_e
     m1_space m1_space via1_m1_wide via1_wide via1_m1_long via1_long diff_space diff_space
 
 set cell   lisca_xorxnor_x1
-set width  8.64
+set width  9.60
 set h      $lisca::height
 set outdir [expr {[info exists ::env(LISCA_BUILD)] ? $::env(LISCA_BUILD) : "build"}]
 
@@ -26,11 +26,11 @@ set wp 0.50
 # The top p-region has the same columns with L for U, GND for PC, and Y and
 # Y_N exchanged.
 set p_clear [lisca::rule::um {$pitch + $diff_end + $lisca::rule::poly_diff_space + $gate_half}]
-set gap     [lisca::rule::um {2 * $diff_end + $diff_space}]
+set break   0.74
 set x(r0) 2.005
 set previous r0
 foreach {name step} [list g0 $pitch r1 $pitch g1 [expr {$p_clear - $pitch}] r2 $pitch \
-        c0 $gap t0 $pitch c1 $pitch t1 $pitch c2 $pitch t2 $pitch c3 $pitch \
+        c0 $break t0 $pitch c1 $pitch t1 $pitch c2 $pitch t2 $pitch c3 $pitch \
         t3 $pitch c4 $pitch t4 $pitch c5 $pitch t5 $pitch c6 $pitch] {
     set x($name) [expr {$x($previous) + $step}]
     set previous $name
@@ -50,11 +50,11 @@ set y_bus   0.48
 set y_link  0.70
 set y_inner 0.72
 set y_gate  1.745
-set y_ua    1.73
-set y_via   2.19
-set y_a     2.555
-set y_b     2.895
-set y_p_pc  3.26
+set y_ua    1.70
+set y_via   2.16
+set y_a     2.525
+set y_p_pc  2.89
+set y_b     3.255
 
 # Y and Y_N bridges left of the strips; P1 on the N1 line, P2 on the N2 line
 set x_y     0.80
@@ -68,7 +68,7 @@ set p_yc    [expr {($p_y0 + $p_y1) / 2.0}]
 # pins and stubs
 set x_pin_y   0.72
 set x_pin_a   7.44
-set x_pin_b   7.92
+set x_pin_b   8.88
 set pin_half  0.12
 set clock_half 0.11
 set x_pc_stub $x(c3)
@@ -79,6 +79,9 @@ set strap     $lisca::rule::edge_strap
 # minimum Metal1 area
 set stack_w 0.31
 set stack_h 0.30
+set stack_narrow 0.23
+set stack_tall 0.40
+set pad_long 0.43
 
 start $cell $width
 set lisca::draw::copies {same}
@@ -95,7 +98,7 @@ copies {same mirrored} {
     pair metal1 [expr {[lindex $ptap_x 0] - $m1_half}] [expr {$lisca::gnd_width / 2.0}] \
         [expr {[lindex $ptap_x end] + $m1_half}] [expr {$ptap_y + $m1_half}]
 }
-set ntap_x 8.16
+set ntap_x 9.12
 rect nsubdiff [expr {$ntap_x - 0.21}] [expr {$lisca::vnw_rail - $diff_end}] \
     [expr {$ntap_x + 0.21}] [expr {$lisca::vnw_rail + $diff_end}]
 cut nsubdiffcont $ntap_x $lisca::vnw_rail x
@@ -152,7 +155,8 @@ vwire $x(r0) [expr {$h - $strip_yc}] $h
 
 # Y_N under the strips from the tree to N1 and the Y_N bridge, Y mirrored
 copies {same mirrored} {
-    foreach column {r2 c1} { via1 $x($column) $strip_yc $stack_w $stack_h }
+    via1 $x(r2) $strip_yc $stack_narrow $stack_tall
+    via1 $x(c1) $strip_yc $stack_w $stack_h
     track metal2 $x(c1) $strip_yc $x(c1) $y_link $gate(N1) $y_link $gate(N1) $y_gate
     track metal2 $x(r2) $strip_yc $x(r2) $y_link
     via1 $gate(N1) $y_gate
@@ -169,15 +173,33 @@ copies {same mirrored} {
     track metal1 $x(c0) $strip_yc $x(c0) $y_inner $x(c4) $y_inner $x(c4) $strip_yc
 }
 
+# Without this Y pad under UA's Metal2, C(UA, Y_N) - C(UA, Y) came out about
+# 50 aF above C(UAN, Y_N) - C(UAN, Y), and the energy followed B.  The pad
+# also needs Metal2's minimum area, so it runs on down over the Y riser.
+set y_y_pad 1.04
+set m2_min_length 0.72 ;# M2.d at the minimum width
+set y_y_stub [expr {$y_y_pad + $lisca::rule::via1_m2_long / 2.0 - $m2_min_length}]
+copies {same mirrored} {
+    via1 $x(c5) $y_y_pad
+    track metal2 $x(c5) $y_y_pad $x(c5) [expr {$y_y_stub + $lisca::m2_width / 2.0}]
+}
+
+# GND from both rails to the shield between the two stubs, through the gap
+# between the strips
+set x_drop [expr {$x(r2) + 0.385}]
+copies {same mirrored} {
+    track metal1 $x_drop 0 $x_drop $y_via
+    via1 $x_drop $y_via $via1_long $via1_wide
+}
+
 # P1's drain to the Y bridge, P2's to the Y_N bridge
 copies {same mirrored} {
     track metal1 $p_drain $p_yc $p_drain $y_y $x_y $y_y
 }
 
-# PC: the upper root straight up to the stub, both PMOS sources along a line
-# that crosses every input column
+# PC: the upper root straight up to the stub, both PMOS sources along the
+# row between the A and B bars
 track metal1 $x(c3) $strip_yc $x(c3) $y_via
-via1 $x_pc_stub $y_via $via1_long $via1_wide
 set x_pc_end $x(c6)
 copies {same mirrored} {
     track metal1 $p_source $p_yc $p_source $y_p_pc $x_pc_end $y_p_pc
@@ -185,15 +207,22 @@ copies {same mirrored} {
 }
 
 # The lower root can't reach the top rail past the LAN link, so it takes
-# GND from the shield on both sides of the PC stub.  That also ties the
-# shield between the two stubs.
+# GND from the shield left of the PC stub.  Both halves get the same pads on
+# the via row, PC on the stub and GND left of it, and the root's jog runs on
+# past the root, so that A and A_N see the same.
 set x_root_jog 0.55
-set y_root [expr {$h - $y_via}]
-track metal1 $x(c3) [expr {$h - $strip_yc}] $x(c3) $y_root
-track metal1 [expr {$x(c3) - $x_root_jog}] $y_root [expr {$x(c3) + $x_root_jog}] $y_root
-foreach side {-1 1} {
-    via1 [expr {$x(c3) + $side * $x_root_jog}] $y_root $via1_long $via1_wide
+set x_tie [expr {$x(c3) - $x_root_jog}]
+# The PC pads sit 60 nm right of the stub.  Centred, they left C(PC, A)
+# 7 aF above C(PC, A_N).
+set x_pc_pad [expr {$x_pc_stub + 0.06}]
+copies {same mirrored} {
+    via1 $x_pc_stub $y_via $via1_long $via1_wide
+    centred_pair metal1 $x_pc_pad $y_via $pad_long $via1_wide
+    via1 $x_tie $y_via $via1_long $via1_wide
+    track metal1 $x_tie $y_via $x_tie $y_gate
 }
+track metal1 $x(c3) [expr {$h - $strip_yc}] $x(c3) [expr {$h - $y_gate}]
+track metal1 $x_tie [expr {$h - $y_gate}] [expr {$x(c3) + 0.35}] [expr {$h - $y_gate}]
 
 # CS: each finger ends at its contact, straight below or above the stub
 copies {same mirrored} {
@@ -209,12 +238,32 @@ set bar_a0 [expr {$x(t2) - $pad_half}]
 set bar_b0 [expr {$x(t0) - $pad_half}]
 hwire $bar_a0 $x_pin_a $y_a
 hwire $bar_a0 $x_pin_a [expr {$h - $y_a}]
-hwire $bar_b0 $x_pin_b $y_b
+# B_N's outer columns carry more load to GND and VNW than B's inner ones, and
+# the drivers pay for it while B_N is high.  The B bar runs on past its pin
+# into a poly stub down the cell's edge to even that out.
+set x_b_load 9.26
+set y_b_load 0.88
+hwire $bar_b0 $x_b_load $y_b
+poly_contact $x_b_load $y_b x
+vwire $x_b_load $y_b_load $y_b poly
 hwire $bar_b0 $x_pin_b [expr {$h - $y_b}]
 poly_contact $x(t2) $y_a x
 poly_contact $x(t3) [expr {$h - $y_a}] x
 foreach column {t1 t4} { poly_contact $x($column) $y_b x }
 foreach column {t0 t5} { poly_contact $x($column) [expr {$h - $y_b}] x }
+
+# The bars of the two inputs lie side by side in each half, A beside B and
+# A_N beside B_N.  A B_N plate under the A bar and a B pad under the A_N bar
+# give the opposite pairs the same coupling.  The plate sits right of the
+# B_N contact and the pad grows away from the bar, to keep both clear of the
+# PC pads and of the Y and Y_N contacts below.
+set plate_x0 [expr {$x(t5) - $pad_half + 0.02}]
+set plate_x1 [expr {$plate_x0 + 0.46}]
+rect metal1 $plate_x0 [expr {$y_via - $m1_half - 0.04}] $plate_x1 [expr {$y_via + $m1_half}]
+poly_contact $x(t5) $y_via x
+poly_contact $x(t4) [expr {$h - $y_via}] x
+rect metal1 [expr {$x(t4) - $cont_half - 0.05}] [expr {$h - $y_via - $m1_half}] \
+    [expr {$x(t4) + $cont_half + 0.05}] [expr {$h - $y_via + 0.27}]
 
 copies {same mirrored} {
     track metal1 $x_pin_a $y_gate $x_pin_a $y_a
