@@ -10,12 +10,13 @@ that the architecture specifies, with 18 devices and no off devices. The row
 asks that the standard deviation of the three Eav values (divided by n = 3)
 be at most 2.0% of their mean, with a stretch goal of 0.1%.
 
-On the extracted cells the XOR/XNOR draws 8 to 9% less than the AND/NAND,
-and the row misses at every point (3.88 to 4.43%). This page looks at the
-schematics to find where the gap comes from, and at one remedy that would
-close it: the XOR/XNOR tree with the same four off devices as SL. That
-remedy changes the gate, so it is studied here and not adopted. The XOR/XNOR
-cell stays as specified and ``spread_2in`` stays pending.
+The first drawn XOR/XNOR (commit e65a919, 8.64 um wide) drew 8 to 9% less
+than the AND/NAND, and the row missed at every point (3.88 to 4.43%). This
+page looks at the schematics to find where the gap comes from, and at one
+remedy that would close it: the XOR/XNOR tree with the same four off
+devices as SL. That remedy changes the gate, so it is studied here and not
+adopted. The XOR/XNOR as it landed meets the row on its layout alone, as
+the last section shows.
 
 Candidates
 ----------
@@ -127,7 +128,8 @@ frequency, the relative gap and the spread fall from 1 to 100 MHz.
 Extracted against schematic
 ---------------------------
 
-The extracted figures come from the product's configuration:
+The extracted figures in this section are those of the first drawn
+XOR/XNOR (commit e65a919). They come from the product's configuration:
 
 ::
 
@@ -211,8 +213,8 @@ NED, energy bench      0.0108% at most                 0.0113% at most
 
 The remedy raises the XOR/XNOR's energy to the AND/NAND's rather than
 lowering the AND/NAND's. The drawn AND/NAND holds its 22 devices in a slice
-9.60 um wide (its LEF), against 8.64 um for the XOR/XNOR, so XL would likely
-need the wider slice as well.
+9.60 um wide (its LEF), as is the landed XOR/XNOR, against 8.64 um for the
+first XOR/XNOR layout.
 
 The driven bench drives A and B from two extracted ``lisca_notbuf_x1``
 cells. For XL it was run with
@@ -237,15 +239,45 @@ XL     0.03 / 0.08  0.11 / 0.22  0.02 / 0.04  0.07 / 0.14
 XL stays near X and well below SL on this bench, although SL and XL are
 the same graph. We did not look into why.
 
+The landed layout
+-----------------
+
+Balancing the XOR/XNOR's couplings afterwards (the A and B pins two
+columns apart, PC pads and GND ties alike in both halves, plates and pads
+that even the inputs' coupling to the clocks, to each other and to the
+outputs, and a B poly load for the drivers) widened it to 9.60 um and
+raised its wiring to 24.12 fF. Its layout energy grew with it, and it now
+draws more than the AND/NAND up to 13.56 MHz and slightly less at
+100 MHz. The row is met at every point, though not the 0.1% stretch.
+The figures come from ``signoff sim signoff/lisca.toml spread_2in
+driven_xorxnor_x1 --samples 20 -j 8`` on commit db2622d (Eav in fJ):
+
+================  ========  ========  =======
+Point             AND/NAND  XOR/XNOR  Spread
+================  ========  ========  =======
+tt, 1 MHz         6.1265    6.3602    1.78%
+tt, 10 MHz        6.8480    7.0652    1.48%
+tt, 13.56 MHz     7.0487    7.2525    1.35%
+tt, 100 MHz       10.257    10.197    0.27%
+ss, 1 MHz         5.3303    5.4607    1.14%
+ss, 10 MHz        5.9821    6.1145    1.04%
+ss, 13.56 MHz     6.2237    6.3398    0.87%
+ss, 100 MHz       10.003    9.8191    0.87%
+================  ========  ========  =======
+
+So the gap of the off devices is now paid by the XOR/XNOR's wiring, which
+was drawn for balance and not for this row. The margin at tt and 1 MHz is
+0.22%, and any change to either cell's wiring moves it.
+
 Conclusion
 ----------
 
-The XOR/XNOR cell as specified misses ``spread_2in`` on the extracted
-cells at every point, and on the schematics at every point but ss and
-100 MHz. The cause is the four off devices that the chosen AND/NAND network
-carries and the XOR/XNOR does not. XL removes the schematic spread, but it
-is a remedy that changes the gate. It has been studied and is not adopted,
-and the row stays pending.
+The XOR/XNOR as specified misses ``spread_2in`` on the schematics at every
+point but ss and 100 MHz, and its first layout missed at every point. The
+cause is the four off devices that the chosen AND/NAND network carries and
+the XOR/XNOR does not. The landed layout meets the row through its wiring,
+with little margin at tt and 1 MHz. XL removes the schematic spread, but it
+is a remedy that changes the gate. It has been studied and is not adopted.
 
 What was not done
 -----------------

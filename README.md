@@ -26,7 +26,7 @@ where `--samples` draws that many mismatch samples with fixed seeds. Each run le
 |---|---|---|---|
 | `lisca_notbuf_x1` | slice | Y = A, dual-rail | drawn, clean in the kit's DRC and LVS, energy, fmax and nominal chain rows met at both corners; the mismatch rows miss (see `signoff/pending`) |
 | `lisca_andnand_x1` | slice | Y = A & B, dual-rail; OR/NOR when every rail pair is exchanged | drawn, clean in the kit's DRC and LVS, energy, fmax and OR/NOR rows met at both corners; the NOT/BUF drivers of its inputs miss the NED limit at 1 MHz (see `signoff/pending`) |
-| `lisca_xorxnor_x1` | slice | Y = A ^ B, dual-rail | drawn, clean in the kit's DRC and LVS; see `signoff/pending` for the rows it misses |
+| `lisca_xorxnor_x1` | slice | Y = A ^ B, dual-rail | drawn, clean in the kit's DRC and LVS, energy, fmax, driven and nominal chain rows met at both corners; behind NOT/BUF drivers under mismatch it misses (see `signoff/pending`) |
 | `lisca_endcap` | slice | none, well and substrate ties | drawn, clean in the kit's DRC and LVS |
 | `lisca_tilearray` | slice array | none, every ordered pair of the four slices in N and FS, side by side and stacked | clean in the kit's DRC and LVS, so every junction is |
 
@@ -63,4 +63,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a last line o
 | `study/pipeline/` | schematic variants of NOT/BUF and the configuration of the pipeline study, run with `signoff sim` only |
 | `study/andnand/` | candidate AND/NAND networks and the configuration of the network study, run with `signoff sim` only |
 | `tests/` | tcltest suites; `cases/` own inputs, `faults/` deliberate test bugs |
-| `doc/` | the specification, the design review, the mismatch study, the pipeline study and the AND/NAND network study |
+| `doc/` | the specification, the design review, the mismatch study, the pipeline study, the AND/NAND network study and the two-input spread study |
