@@ -8,7 +8,7 @@ namespace eval lisca::draw {
     # the images that pair draws: the shape itself, and its turn about the
     # slice centre unless a script asks for other copies
     variable copies {same turned}
-    namespace export start rect pair turned mirrored same copies centred centred_pair hwire vwire track cut poly_contact via1 pin rails supply_pins finish
+    namespace export start rect pair turned mirrored same copies centred centred_pair hwire vwire track cut poly_contact via1 pin rails supply_pins taps latch_pmos edge_straps two_input_pins finish
 }
 
 # Magic's commands fail when called from inside a namespace, so every one
@@ -159,6 +159,79 @@ proc lisca::draw::supply_pins {vnw_index gnd_index} {
     foreach y $::lisca::gnd_rails {
         pin GND metal1 0 [expr {$y - $g}] $width [expr {$y + $g}] $gnd_index inout ground
     }
+}
+
+# ptap1 contacts on both GND rails and one ntap1 on the VNW rail
+proc lisca::draw::taps {ptap_x ptap_y ntap_x} {
+    set diff_end $::lisca::rule::diff_end
+    set m1_half $::lisca::rule::m1_half
+    set first [lindex $ptap_x 0]
+    set last [lindex $ptap_x end]
+    copies {same mirrored} {
+        pair psubdiff [expr {$first - $diff_end}] [expr {$ptap_y - $diff_end}] \
+            [expr {$last + $diff_end}] [expr {$ptap_y + $diff_end}]
+        foreach tap $ptap_x { cut psubdiffcont $tap $ptap_y }
+        pair metal1 [expr {$first - $m1_half}] [expr {$::lisca::gnd_width / 2.0}] \
+            [expr {$last + $m1_half}] [expr {$ptap_y + $m1_half}]
+    }
+    rect nsubdiff [expr {$ntap_x - 0.21}] [expr {$::lisca::vnw_rail - $diff_end}] \
+        [expr {$ntap_x + 0.21}] [expr {$::lisca::vnw_rail + $diff_end}]
+    cut nsubdiffcont $ntap_x $::lisca::vnw_rail x
+}
+
+# P1 on a gate column between y0 and y1 and P2 mirrored; returns the drain
+# and source columns
+proc lisca::draw::latch_pmos {gate y0 y1} {
+    set pitch $::lisca::rule::cont_pitch
+    set diff_end $::lisca::rule::diff_end
+    set gate_half $::lisca::rule::gate_half
+    set drain [expr {$gate - $pitch}]
+    set source [expr {$gate + $pitch}]
+    set middle [expr {($y0 + $y1) / 2.0}]
+    copies {same mirrored} {
+        pair pdiff [expr {$drain - $diff_end}] $y0 [expr {$source + $diff_end}] $y1
+        pair pmos [expr {$gate - $gate_half}] $y0 [expr {$gate + $gate_half}] $y1
+        foreach tap [list $drain $source] { cut pdiffc $tap $middle }
+    }
+    list $drain $source
+}
+
+# GND straps from both rails up to the shield at both side edges, for a slice
+# drawn with its lower half mirrored
+proc lisca::draw::edge_straps {} {
+    variable width
+    set strap $::lisca::rule::edge_strap
+    set edge $::lisca::rule::via1_edge
+    copies {same mirrored} {
+        foreach x0 [list 0 [expr {$width - $strap}]] via_x [list $edge [expr {$width - $edge}]] {
+            set x1 [expr {$x0 + $strap}]
+            pair metal2 $x0 0 $x1 $::lisca::shield_bottom
+            pair metal1 $x0 0 $x1 0.40
+            via1 $via_x 0.25
+        }
+    }
+}
+
+# Data pins and ports of a two-input slice: Y in the lower data band, A and B
+# above it, the complements mirrored, then the clock stubs and the supplies
+proc lisca::draw::two_input_pins {x_y x_a x_b half pc_stub cs_stub} {
+    set boxes [dict create \
+        Y [list [expr {$x_y - $half}] 0.30 [expr {$x_y + $half}] 0.95] \
+        A [list [expr {$x_a - $half}] 1.28 [expr {$x_a + $half}] 1.89] \
+        B [list [expr {$x_b - $half}] 1.28 [expr {$x_b + $half}] 1.89]]
+    foreach name {Y A B} {
+        rect metal2 {*}[dict get $boxes $name]
+        rect metal2 {*}[mirrored {*}[dict get $boxes $name]]
+    }
+
+    set index 0
+    foreach {name use} {A input B input Y output} {
+        pin $name metal2 {*}[dict get $boxes $name] [incr index] $use signal
+        pin ${name}_N metal2 {*}[mirrored {*}[dict get $boxes $name]] [incr index] $use signal
+    }
+    pin PC metal2 {*}$pc_stub 7 input signal
+    pin CS metal2 {*}$cs_stub 8 input signal
+    supply_pins 9 10
 }
 
 proc lisca::draw::pin {name layer x0 y0 x1 y1 index class use} {

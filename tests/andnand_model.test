@@ -10,8 +10,8 @@ proc run_model {} {
     global root work
     file mkdir $work
     set vvp [file join $work andnand.vvp]
-    exec iverilog -g2005 -o $vvp \
-        [file join $root tests cases model andnand_tb.v] \
+    exec iverilog -g2005 -DCELL=lisca_andnand_x1 -o $vvp \
+        [file join $root tests cases model two_input_tb.v] \
         [file join $root cells lisca_andnand_x1 lisca_andnand_x1.v]
     set rails {}
     foreach line [split [exec vvp -n $vvp] \n] {

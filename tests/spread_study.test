@@ -15,7 +15,7 @@ proc case_path {name} {
 
 proc case_table {args} {
     lisca::spreadstudy::table [lisca::spreadstudy::parse \
-        [lmap name $args {lisca::spreadstudy::read_text [case_path $name]}]]
+        [lmap name $args {lisca::bench::read_file [case_path $name]}]]
 }
 
 # the entry of one point, by corner and frequency

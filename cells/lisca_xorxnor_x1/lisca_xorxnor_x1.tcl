@@ -73,7 +73,6 @@ set pin_half  0.12
 set clock_half 0.11
 set x_pc_stub $x(c3)
 set x_cs_stub $gate(N7A)
-set strap     $lisca::rule::edge_strap
 
 # Metal1 and Metal2 pads of a via stacked on a contact, big enough for the
 # minimum Metal1 area
@@ -89,19 +88,7 @@ set lisca::draw::copies {same}
 # rails, wells and taps
 rails
 
-set ptap_x {7.50 7.90}
-set ptap_y 0.40
-copies {same mirrored} {
-    pair psubdiff [expr {[lindex $ptap_x 0] - $diff_end}] [expr {$ptap_y - $diff_end}] \
-        [expr {[lindex $ptap_x end] + $diff_end}] [expr {$ptap_y + $diff_end}]
-    foreach tap $ptap_x { cut psubdiffcont $tap $ptap_y }
-    pair metal1 [expr {[lindex $ptap_x 0] - $m1_half}] [expr {$lisca::gnd_width / 2.0}] \
-        [expr {[lindex $ptap_x end] + $m1_half}] [expr {$ptap_y + $m1_half}]
-}
-set ntap_x 9.12
-rect nsubdiff [expr {$ntap_x - 0.21}] [expr {$lisca::vnw_rail - $diff_end}] \
-    [expr {$ntap_x + 0.21}] [expr {$lisca::vnw_rail + $diff_end}]
-cut nsubdiffcont $ntap_x $lisca::vnw_rail x
+taps {7.50 7.90} 0.40 9.12
 
 # NMOS strips and the gates on them
 copies {same mirrored} {
@@ -114,13 +101,7 @@ copies {same mirrored} {
 }
 
 # P1 above N1 and P2 below N2, drains on the bridges' side
-set p_drain  [expr {$gate(N1) - $pitch}]
-set p_source [expr {$gate(N1) + $pitch}]
-copies {same mirrored} {
-    pair pdiff [expr {$p_drain - $diff_end}] $p_y0 [expr {$p_source + $diff_end}] $p_y1
-    pair pmos [expr {$gate(N1) - $gate_half}] $p_y0 [expr {$gate(N1) + $gate_half}] $p_y1
-    foreach tap [list $p_drain $p_source] { cut pdiffc $tap $p_yc }
-}
+lassign [latch_pmos $gate(N1) $p_y0 $p_y1] p_drain p_source
 
 # input gate lines, straight across the slice
 foreach column {t0 t1 t2 t3 t4 t5} {
@@ -291,35 +272,9 @@ set band_y1 $lisca::shield_top
 rect metal2 0 $band_y0 [expr {$x_cs_stub - $notch}] $band_y1
 rect metal2 [expr {$x_cs_stub + $notch}] $band_y0 [expr {$x_pc_stub - $notch}] $band_y1
 rect metal2 [expr {$x_pc_stub + $notch}] $band_y0 $width $band_y1
-copies {same mirrored} {
-    foreach x0 [list 0 [expr {$width - $strap}]] \
-            via_x [list $lisca::rule::via1_edge [expr {$width - $lisca::rule::via1_edge}]] {
-        set x1 [expr {$x0 + $strap}]
-        pair metal2 $x0 0 $x1 $band_y0
-        pair metal1 $x0 0 $x1 0.40
-        via1 $via_x 0.25
-    }
-}
+edge_straps
 
-# data pins, complements mirrored
-set y_pin  [list [expr {$x_pin_y - $pin_half}] 0.30 [expr {$x_pin_y + $pin_half}] 0.95]
-set a_pin  [list [expr {$x_pin_a - $pin_half}] 1.28 [expr {$x_pin_a + $pin_half}] 1.89]
-set b_pin  [list [expr {$x_pin_b - $pin_half}] 1.28 [expr {$x_pin_b + $pin_half}] 1.89]
-foreach box [list $y_pin $a_pin $b_pin] {
-    rect metal2 {*}$box
-    rect metal2 {*}[mirrored {*}$box]
-}
-
-# ports, in the schematic's order
-pin A   metal2 {*}$a_pin 1 input signal
-pin A_N metal2 {*}[mirrored {*}$a_pin] 2 input signal
-pin B   metal2 {*}$b_pin 3 input signal
-pin B_N metal2 {*}[mirrored {*}$b_pin] 4 input signal
-pin Y   metal2 {*}$y_pin 5 output signal
-pin Y_N metal2 {*}[mirrored {*}$y_pin] 6 output signal
-pin PC  metal2 {*}$pc_stub 7 input signal
-pin CS  metal2 {*}$cs_stub 8 input signal
-supply_pins 9 10
+two_input_pins $x_pin_y $x_pin_a $x_pin_b $pin_half $pc_stub $cs_stub
 
 finish $cell $outdir
 quit -noprompt

@@ -37,18 +37,8 @@ namespace eval lisca::spreadstudy {
     }
 }
 
+source [file join $lisca::spreadstudy::here .. .. char bench.tcl]
 source [file join $lisca::spreadstudy::here .. .. char energy_math.tcl]
-
-proc lisca::spreadstudy::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # row -> where -> value, from the text of one or more values.csv files.  A
 # value from any netlist but the schematic fails, because the study cells have
@@ -220,7 +210,7 @@ proc lisca::spreadstudy::main {arguments} {
     if {![llength $arguments]} {
         error "usage: tclsh study/andnand/spread.tcl VALUES.csv ..."
     }
-    set texts [lmap path $arguments {read_text $path}]
+    set texts [lmap path $arguments {lisca::bench::read_file $path}]
     puts [report [table [parse $texts]]]
 }
 

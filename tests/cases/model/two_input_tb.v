@@ -1,14 +1,15 @@
-// Drives lisca_xorxnor_x1 through one four-phase cycle per case and prints
-// the rails at mid-hold and after recovery.
+// Drives the two-input cell named by CELL (iverilog -DCELL=NAME) through one
+// four-phase cycle per case and prints the rails at mid-hold and after
+// recovery.
 
 `timescale 1ns / 1ps
 
-module xorxnor_tb;
+module two_input_tb;
     reg A = 0, A_N = 0, B = 0, B_N = 0, PC = 0, CS = 0;
     wire Y, Y_N;
 
-    lisca_xorxnor_x1 dut (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y), .Y_N(Y_N),
-                          .PC(PC), .CS(CS));
+    `CELL dut (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y), .Y_N(Y_N),
+               .PC(PC), .CS(CS));
 
     task cycle(input [8*12-1:0] name, input a, input a_n, input b, input b_n);
         begin
