@@ -429,6 +429,12 @@ proc lisca::chainbench::header_param {header name} {
     return $value
 }
 
+# A figure read back from a log against the one the bench printed, which
+# carries six significant digits (lisca::bench::report)
+proc lisca::chainbench::same_as_printed {computed printed} {
+    expr {[format %.6g $computed] eq [format %.6g $printed]}
+}
+
 # Runs the worst sample of each frequency of a sign-off run again at a
 # quarter of its step, in a folder beside the sample's own, and prints both
 # NEDs.  The sample keeps its header, so it keeps its seed, and its own run
@@ -460,7 +466,7 @@ proc lisca::chainbench::repeat_worst {cell run_folder} {
         set figures [figures [dict get $run plan] $base $repeat]
         set ned_base [lisca::energy::ned_pct [dict get $base energy]]
         set ned_fine [lisca::energy::ned_pct [dict get $repeat energy]]
-        if {abs($ned_base - $value) > 1e-6 * abs($value)} {
+        if {![same_as_printed $ned_base $value]} {
             error "$sample: its log gives NED $ned_base, values.csv $value"
         }
         lappend lines [format "worst sample at %s: ned_pct %.6g at 1/%d and %.6g at 1/%d of the\

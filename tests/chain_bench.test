@@ -478,6 +478,18 @@ test cell-1 {tt, 13.56 MHz: the middle stage's share is within 5% of the cell be
 
 
 # worst samples of a sign-off run
+# The worst sample's NED from its log against values.csv, which holds the
+# bench's print to six significant digits
+test printed-1 {a value that rounds to the printed six digits agrees} -body {
+    list [lisca::chainbench::same_as_printed 10.327968336149972 10.328] \
+        [lisca::chainbench::same_as_printed 5.8372049 5.8372]
+} -result {1 1}
+
+test printed-2 {a value off in the sixth digit disagrees, above and below} -body {
+    list [lisca::chainbench::same_as_printed 10.32794 10.328] \
+        [lisca::chainbench::same_as_printed 10.32806 10.328]
+} -result {0 0}
+
 proc repeat_case {name} {
     global root
     file join $root tests cases chain repeat $name
