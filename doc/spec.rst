@@ -328,9 +328,9 @@ The tile array (``lisca_tilearray``) has no logic either. It places every
 ordered pair of slices side by side and stacked in both orientations, so that
 DRC and LVS judge every junction, and its bench does the same as the
 end-cap's across all of them with every other pin floating. The bound of
-100 nA is ours. The array leaked 18.4 nA at the slow corner when it was
-built, while any path of 12 MOhm or less between VNW and GND would draw more
-than the bound.
+100 nA is ours. In the sign-off run of commit 431949d the array drew
+18.4 nA at the slow corner and 0.005 nA at the typical one, while any path
+of 12 MOhm or less between VNW and GND would draw more than the bound.
 
 The other rows come from the second review of the architecture.
 

@@ -28,8 +28,8 @@ Every figure below comes from the sign-off run in `build/signoff/lisca`, whose b
 | verdict | OPEN |
 | release run | no |
 | checks run | lock (pass), drc (pass), abutment (n/a), lvs (pass), pex (pass), lef (pass), original (pass), routed (n/a), logic (pass), liberty (n/a), arcs (n/a), spec (open), rebuilt (pass), goals (n/a), faults (pass) |
-| layout | `build/gds/lisca_notbuf_x1.gds`, sha256 7ec46ce34551 |
-| work tree | 188d844 |
+| layout | `build/gds/lisca_notbuf_x1.gds`, sha256 0d2cd6868eca |
+| work tree | 53dd503 |
 
 The work tree is the one in which this sheet was written, not necessarily the one of the run.
 
@@ -39,14 +39,14 @@ The energy drawn from PC and CS in one cycle, in fJ to the nearest 0.01 aJ, with
 
 | Corner | PC (MHz) | 0 → 0 | 0 → 1 | 1 → 0 | 1 → 1 |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1 | 2.70980 | 2.70964 | 2.70964 | 2.70980 |
-| typ_1p20V_25C | 10 | 3.36360 | 3.36366 | 3.36365 | 3.36360 |
-| typ_1p20V_25C | 13.56 | 3.50320 | 3.50322 | 3.50322 | 3.50320 |
-| typ_1p20V_25C | 100 | 5.36330 | 5.36331 | 5.36331 | 5.36330 |
-| slow_1p08V_125C | 1 | 2.36038 | 2.36034 | 2.36034 | 2.36038 |
-| slow_1p08V_125C | 10 | 2.95747 | 2.95749 | 2.95749 | 2.95747 |
-| slow_1p08V_125C | 13.56 | 3.11670 | 3.11674 | 3.11673 | 3.11669 |
-| slow_1p08V_125C | 100 | 5.30730 | 5.30731 | 5.30731 | 5.30730 |
+| typ_1p20V_25C | 1 | 2.70981 | 2.70965 | 2.70964 | 2.70981 |
+| typ_1p20V_25C | 10 | 3.36360 | 3.36365 | 3.36366 | 3.36360 |
+| typ_1p20V_25C | 13.56 | 3.50321 | 3.50323 | 3.50323 | 3.50321 |
+| typ_1p20V_25C | 100 | 5.36330 | 5.36332 | 5.36332 | 5.36331 |
+| slow_1p08V_125C | 1 | 2.36039 | 2.36036 | 2.36035 | 2.36039 |
+| slow_1p08V_125C | 10 | 2.95747 | 2.95749 | 2.95750 | 2.95747 |
+| slow_1p08V_125C | 13.56 | 3.11671 | 3.11673 | 3.11673 | 3.11671 |
+| slow_1p08V_125C | 100 | 5.30731 | 5.30731 | 5.30731 | 5.30731 |
 
 ## Figures against the specification
 
@@ -58,14 +58,14 @@ Each figure is the row value of the run, which was checked against the bench's o
 |  | 10 | 3.364 | 2.957 | ≤ 14.4 fJ | `notbuf_x1_eav` |
 |  | 13.56 | 3.503 | 3.117 | ≤ 14.4 fJ | `notbuf_x1_eav` |
 |  | 100 | 5.363 | 5.307 | ≤ 14.4 fJ | `notbuf_x1_eav` |
-| NED (%) | 1 | 0.01243 | 0.01847 | ≤ 1.0 % | `notbuf_x1_ned` |
-|  | 10 | 0.002378 | 0.001657 | ≤ 1.0 % | `notbuf_x1_ned` |
-|  | 13.56 | 0.0006280 | 0.002760 | ≤ 1.0 % | `notbuf_x1_ned` |
-|  | 100 | 0.0003170 | 0.0001696 | ≤ 1.0 % | `notbuf_x1_ned` |
-| NSD (%) | 1 | 0.006187 | 0.009183 | ≤ 0.5 % | `notbuf_x1_nsd` |
-|  | 10 | 0.001167 | 0.0008039 | ≤ 0.5 % | `notbuf_x1_nsd` |
-|  | 13.56 | 0.0002942 | 0.001372 | ≤ 0.5 % | `notbuf_x1_nsd` |
-|  | 100 | 0.0001585 | 0.00008480 | ≤ 0.5 % | `notbuf_x1_nsd` |
+| NED (%) | 1 | 0.01261 | 0.01834 | ≤ 1.0 % | `notbuf_x1_ned` |
+|  | 10 | 0.002260 | 0.001725 | ≤ 1.0 % | `notbuf_x1_ned` |
+|  | 13.56 | 0.0007993 | 0.003562 | ≤ 1.0 % | `notbuf_x1_ned` |
+|  | 100 | 0.001044 | 0.0002827 | ≤ 1.0 % | `notbuf_x1_ned` |
+| NSD (%) | 1 | 0.006179 | 0.009067 | ≤ 0.5 % | `notbuf_x1_nsd` |
+|  | 10 | 0.001094 | 0.0008374 | ≤ 0.5 % | `notbuf_x1_nsd` |
+|  | 13.56 | 0.0002942 | 0.001741 | ≤ 0.5 % | `notbuf_x1_nsd` |
+|  | 100 | 0.0005176 | 0.0001009 | ≤ 0.5 % | `notbuf_x1_nsd` |
 | Swing (%) | 1 | 99.9996 | 99.9992 | ≥ 95 % | `notbuf_x1_swing` |
 |  | 10 | 99.9960 | 99.9940 | ≥ 95 % | `notbuf_x1_swing` |
 |  | 13.56 | 99.9946 | 99.9920 | ≥ 95 % | `notbuf_x1_swing` |
@@ -84,8 +84,8 @@ Row `notbuf_x1_ned_mismatch` asks for NED ≤ 1.0 % on each of 20 mismatch sampl
 
 | Corner | PC (MHz) | Least (%) | Median (%) | Greatest (%) | Outside |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1 | 0.1244 | 1.812 | 5.837 | 17 of 20 |
-| typ_1p20V_25C | 13.56 | 0.07593 | 1.853 | 5.601 | 15 of 20 |
+| typ_1p20V_25C | 1 | 0.1250 | 1.812 | 5.837 | 17 of 20 |
+| typ_1p20V_25C | 13.56 | 0.07593 | 1.853 | 5.600 | 15 of 20 |
 
 The row misses in this run, and it stands on the project's pending list.
 
@@ -96,8 +96,8 @@ The seed paper, "Symmetric charge-sharing adiabatic logic", gives these figures 
 | PC (MHz) | Source | Eav (fJ) | NED (%) | NSD (%) |
 |---|---|---|---|---|
 | 1 | seed paper, proposed logic | 1.867 | 0.267 | 0.104 |
-| 1 | lisca_notbuf_x1 | 2.710 | 0.01243 | 0.006187 |
+| 1 | lisca_notbuf_x1 | 2.710 | 0.01261 | 0.006179 |
 | 10 | seed paper, proposed logic | 2.538 | 0.393 | 0.176 |
-| 10 | lisca_notbuf_x1 | 3.364 | 0.002378 | 0.001167 |
+| 10 | lisca_notbuf_x1 | 3.364 | 0.002260 | 0.001094 |
 | 100 | seed paper, proposed logic | 5.710 | 0.279 | 0.122 |
-| 100 | lisca_notbuf_x1 | 5.363 | 0.0003170 | 0.0001585 |
+| 100 | lisca_notbuf_x1 | 5.363 | 0.001044 | 0.0005176 |
