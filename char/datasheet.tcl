@@ -875,11 +875,12 @@ proc lisca::datasheet::run_section {data} {
 proc lisca::datasheet::energy_section {data} {
     set logs [dict get $data logs]
     set text "## Energy per transition\n\n"
-    append text "The energy drawn from PC and CS in one cycle, in fJ to the nearest 0.01 aJ, with\
-        [dict get $data cload] fF on each output rail. A column is named by the input bits of the\
-        cycle before and of the measured cycle. These energies come from the bench's 1/1000 step run,\
-        while NED and NSD below are the larger of its two step runs, so they need not equal the\
-        figures recomputed from this table.\n\n"
+    append text "The energy drawn from PC and CS in one cycle, with CS from an ideal source that takes\
+        its charge back, so the draw of a CMOS CS buffer is not included, in fJ to the nearest\
+        0.01 aJ, with [dict get $data cload] fF on each output rail. A column is named by the input\
+        bits of the cycle before and of the measured cycle. These energies come from the bench's\
+        1/1000 step run, while NED and NSD below are the larger of its two step runs, so they need\
+        not equal the figures recomputed from this table.\n\n"
     set header [list Corner {PC (MHz)}]
     foreach name [dict get $data transitions] {
         regexp {^e([01]+)_fj$} $name -> bits

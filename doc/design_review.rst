@@ -169,6 +169,12 @@ Findings
      - The ``logic`` check of ``signoff run signoff/lisca.toml``, which
        drives ``lisca_notbuf_x1`` through its four-phase vectors with the
        new ``legal``.
+   * - E1
+     - The energy figures take CS from an ideal source that takes its charge
+       back, so they leave out what a CMOS CS buffer draws.
+     - low
+     - The specification and the datasheets say so.
+     - Nothing, as no figure changed.
 
 D1: NOT/BUF cannot be a mirror image
 ------------------------------------

@@ -44,16 +44,18 @@ them depends on the data.
 The energy bench (``char/energy.tcl``) runs on the netlist that ``signoff
 extract`` writes. Every source is a PWL on one time base, CS is high for 23%
 of the period from the start of idle with 50 ps edges (0.5% of the period
-where that is shorter), and the inputs follow the phase before, rising in
-idle and falling in hold. ngspice integrates with gear at chgtol = 1e-20,
-abstol = 1e-15, vntol = 1e-9 and reltol = 1e-6. Each run is made at a maximum
-step of 1/250 and again at 1/1000 of the period. The printed NED and NSD are
-the larger of the two, and every other figure comes from the 1/1000 run,
-because the 1/250 run reads 1.2% low on an RC stand-in at RC/T = 0.04. The
-fmax bench (``char/fmax.tcl``) uses the same deck with reltol = 1e-4 and a
-maximum step of 1/200 of the period, and bisects geometrically between 10 MHz
-and 4 GHz in eight steps. Both ends of the range are simulated whenever the
-search leans on them.
+where that is shorter), and the inputs follow the phase before, rising in idle
+and falling in hold. CS comes from an ideal source, which takes back on its
+falling edge the charge that it gave, so these figures leave out what a CMOS
+CS buffer draws to drive the CS pin each cycle. ngspice integrates with gear
+at chgtol = 1e-20, abstol = 1e-15, vntol = 1e-9 and reltol = 1e-6. Each run is
+made at a maximum step of 1/250 and again at 1/1000 of the period. The printed
+NED and NSD are the larger of the two, and every other figure comes from the
+1/1000 run, because the 1/250 run reads 1.2% low on an RC stand-in at
+RC/T = 0.04. The fmax bench (``char/fmax.tcl``) uses the same deck with
+reltol = 1e-4 and a maximum step of 1/200 of the period, and bisects
+geometrically between 10 MHz and 4 GHz in eight steps. Both ends of the range
+are simulated whenever the search leans on them.
 
 The driven bench (``char/driven.tcl``) puts two extracted ``lisca_notbuf_x1``
 cells, driven from ideal sources in the same de Bruijn order, onto A and B
@@ -95,9 +97,11 @@ NSD
 Eav
    Eav is the mean energy per cycle over all transitions. Its limit is C V² at
    the row's load and 1.2 V (10 fF gives 14.4 fJ), which is what a CMOS driver
-   dissipates when it charges and discharges the same load once a cycle. An
-   adiabatic gate that cannot beat that saves nothing for its extra devices
-   and clocks. The bound stays at 1.2 V at the slow corner as well.
+   dissipates when it charges and discharges the same load once a cycle. The
+   comparison leaves out the energy that a CMOS CS buffer spends on the cell's
+   CS pin. An adiabatic gate that cannot beat C V² saves nothing for its
+   extra devices and clocks. The bound stays at 1.2 V at the slow corner as
+   well.
 
 Swing
    The swing is the high rail minus the low rail at mid-hold, as a share of

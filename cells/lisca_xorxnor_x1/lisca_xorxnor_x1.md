@@ -46,7 +46,7 @@ The work tree is the one in which this sheet was written, not necessarily the on
 
 ## Energy per transition
 
-The energy drawn from PC and CS in one cycle, in fJ to the nearest 0.01 aJ, with 10 fF on each output rail. A column is named by the input bits of the cycle before and of the measured cycle. These energies come from the bench's 1/1000 step run, while NED and NSD below are the larger of its two step runs, so they need not equal the figures recomputed from this table.
+The energy drawn from PC and CS in one cycle, with CS from an ideal source that takes its charge back, so the draw of a CMOS CS buffer is not included, in fJ to the nearest 0.01 aJ, with 10 fF on each output rail. A column is named by the input bits of the cycle before and of the measured cycle. These energies come from the bench's 1/1000 step run, while NED and NSD below are the larger of its two step runs, so they need not equal the figures recomputed from this table.
 
 | Corner | PC (MHz) | 00 → 00 | 00 → 01 | 00 → 10 | 00 → 11 | 01 → 00 | 01 → 01 | 01 → 10 | 01 → 11 | 10 → 00 | 10 → 01 | 10 → 10 | 10 → 11 | 11 → 00 | 11 → 01 | 11 → 10 | 11 → 11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
